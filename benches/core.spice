@@ -1,0 +1,21 @@
+* Mixer core without the LO buffer
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/lpk.spice
+.include ../cells/sink.spice
+.include ../cells/quad.spice
+.include ../cells/ifload.spice
+.include ../cells/cmfb.spice
+.include stimulus.spice
+
+* Quad gates come from the bench through the LO buffer's output resistance. The supplies of the OTA
+* and of the IF load, the folding path and the load-gate line are split so that a bench can probe them.
+.subckt core vdd vdd_ota vdd_load vss rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load
+xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbq vbr bias
+xota vdd_ota rfp rfn vrfb vcg oxp oxn ota
+xsink oxp oxn vss vbq vbr sink
+xlpk oxp oxn fold_p fold_n vss lpk
+xquad quad_p quad_n lp ln ifp ifn vss quad
+xload vdd_load vss ifp ifn vlg_load hi ifload
+xcmfb vdd vss ifp ifn vcm vbn vlg_drive cmfb
+.ends core

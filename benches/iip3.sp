@@ -1,0 +1,48 @@
+* iip3: two tones at 1.00 and 1.01 GHz, at maximum and minimum gain
+.include harness.spice
+.param tone2=1
+.param p_rf_dbm=-22
+
+vvdd vdd 0 {vdd}
+vctl vdd ctl {vctl_max}
+iref vdd iref {i_ref}
+vhi hi 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "f_rf $&f_rf" > iip3.stim
+echo "f_lo $&f_lo" >> iip3.stim
+echo "f_if $&f_if" >> iip3.stim
+
+* maximum gain at two levels well below the 1 dB point; 200 ns is whole periods of every product
+foreach level -22 -17
+  alterparam p_rf_dbm=$level
+  reset
+  tran 5p 220n
+  wrdata iip3_max_{$level}.txt v(ifp) v(ifn) v(rfp) v(rfn)
+  destroy all
+end
+
+* one tone near the budgeted 1 dB point, for the IF swing
+alterparam tone2=0
+alterparam p_rf_dbm=-12
+reset
+tran 5p 60n
+wrdata iip3_swing.txt v(ifp) v(ifn) v(rfp) v(rfn)
+destroy all
+
+* lowest gain: low mode, minimum V_CTL
+alterparam tone2=1
+foreach level -14 -9
+  alterparam p_rf_dbm=$level
+  reset
+  alter vctl dc = $&vctl_min
+  alter vhi dc = 0
+  tran 5p 220n
+  wrdata iip3_min_{$level}.txt v(ifp) v(ifn) v(rfp) v(rfn)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+* Bias and replica
+
+.subckt bias vdd vss iref ctl vcg vrfb vlob vcm vbn vbq vbr
+
+* Reference diode, 50 uA at 12.5 uA/um
+xm0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0 iref vbn vss sky130_fd_pr__res_high_po w=1 l=2
+
+* Pfet mirror line, 50 uA at 2 uA/um so V_SG stays near 1.25 V at ss_cold
+xm0p vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* Low-density nfet line, 50 uA at 2.5 uA/um so its copies hold down to about 0.15 V of V_DS
+xmpl vbl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xmnl vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+* V_CTL diode, one 10 um cascode finger at 20 uA
+* 2 uA/um matches the cascode at minimum V_CTL. At the maximum the cascode runs at 8.6 uA/um and
+* V_SD1 sits about 0.1 V below V_CTL, which the V_CTL range of 0.02 to 0.32 V takes up.
+xmpc vcg vcg ctl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnc vcg vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Input-pair gate bias, one 4.5 um input finger at 120 uA for an overdrive of 0.3 V at tt
+xmpr vrfb vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmnr vrfb vbl vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+
+* Replica half-OTA, 1/8 of M1 and M3 with the same fingers
+xmr1 sr vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.15 nf=13 ad=9.135 as=9.135 pd=67.06 ps=67.06
+xmr3 rr vcg sr vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+
+* Replica mirror, a flipped voltage follower that holds rr near the folding-node voltage
+* A plain nfet diode would put the replica cascode drain about 0.4 V above oxp, and the cascode
+* DIBL would then move the replica V_SD1 by about 20 mV, a large error at minimum V_CTL.
+* xmbr carries the replica current plus the 50 uA of xmpb, so the sinks get 8 x 50 uA extra.
+xmbr rr vbr vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xmcr vbr vc rr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpb vbr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* Follower compensation, 5 pF with about 4.5 pF of sink gates keeps the loop well damped
+xccr vbr vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* Fixed sink line, the same follower at 100 uA so xmbq sees the sink V_DS too
+xmbq rq vbq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmcq vbq vc rq vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmpq vbq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+* Follower gate line, 50 uA in a copy of the follower devices over about 6 kOhm
+* rr and rq then sit near 0.3 V, the designed folding-node voltage.
+xmpx vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xmnx vc vc vx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrx vx vss vss sky130_fd_pr__res_high_po w=1 l=18.5
+
+* V_LOB generator, 0.25 V plus a quad switch V_GS
+* One vbn unit, 50 uA
+xmlobn vlob_pg vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L = 1 um for mirror accuracy
+xmlobpd vlob_pg vlob_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Stack current
+* Twice the diode for about 95 uA. Its V_SD falls to 0.36 V at 1.62 V and -40 C, still above V_DSsat.
+xmlobps vlob vlob_pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* Quad switch copy over the folding-node resistor
+* 4 um at 95 uA is about the current density of a quad switch at its 1.25 mA crossover current.
+* Its source sits near the folding-node voltage, so the body effect matches too.
+xmlobq vlob vlob vlob_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2.6 kOhm sets 0.25 V here, which puts the folding nodes at 0.33 V on average with the LO running
+xrlob vlob_s vss vss sky130_fd_pr__res_high_po w=1.41 l=10.2
+
+* Decoupling, 1.8 pF
+xclob vlob vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* V_CM generator, VDD - 0.65 V
+* An nfet diode from vdd at the vbn density holds V_GS near 0.99 V at every corner, body effect
+* included. The divider passes 0.652 of it, so vcm sits 0.645 V below vdd whatever the resistor
+* corner. The cmfb reference divider (60k from vcm to vdd) is part of the upper leg, so vcm must
+* not be loaded by anything else.
+xm40 vdd vdd xu vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one vbn unit, 50 uA
+xm41 xu vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* upper leg, five 20k units
+xr40 vdd vu1 vss sky130_fd_pr__res_high_po w=1.41 l=84.5
+xr41 vu1 vu2 vss sky130_fd_pr__res_high_po w=1.41 l=84.5
+xr42 vu2 vu3 vss sky130_fd_pr__res_high_po w=1.41 l=84.5
+xr43 vu3 vu4 vss sky130_fd_pr__res_high_po w=1.41 l=84.5
+xr44 vu4 vcm vss sky130_fd_pr__res_high_po w=1.41 l=84.5
+* lower leg, one 20k unit
+xr45 vcm xu vss sky130_fd_pr__res_high_po w=1.41 l=84.5
+
+.ends bias

@@ -1,0 +1,37 @@
+* OTA transconductor
+
+.subckt ota vdd rfp rfn vrfb vcg oxp oxn
+
+* RF coupling, 8 pF against about 0.45 pF of input gate (0.95 of the pin voltage reaches the gate)
+xcin1 rfp g1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcin2 rfn g2 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* Gate bias from vrfb, about 19 kOhm for a corner near 1 MHz
+* The poly resistors of this cell sit over its nwell, so their body is vdd (the cell has no vss pin).
+xrb1 vrfb g1 vdd sky130_fd_pr__res_high_po w=1 l=56
+xrb2 vrfb g2 vdd sky130_fd_pr__res_high_po w=1 l=56
+
+* Triode input pair, beta about 126 mA/V^2 for gm1 = 27 mS at V_SD = 0.22 V (4.5 um fingers)
+xm1 s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=468 l=0.15 nf=104 ad=67.86 as=69.17 pd=498.2 ps=507.7
+xm2 s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=468 l=0.15 nf=104 ad=67.86 as=69.17 pd=498.2 ps=507.7
+
+* Cascodes, 10 um fingers at 2 to 9 uA/um for gm3 well above gds1
+* L = 0.18 cuts the DIBL to about 40% of L = 0.15 and still leaves vcg at 0.2 V at ss_cold.
+xm3 oxp c3 s1 vdd sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
+xm4 oxn c4 s2 vdd sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
+
+* Cascode gate feed, about 2 kOhm so the gates settle in about 20 ns after a V_CTL step
+xrc3 vcg c3 vdd sky130_fd_pr__res_high_po w=1 l=5
+xrc4 vcg c4 vdd sky130_fd_pr__res_high_po w=1 l=5
+
+* Cross-coupled regulation, 8 pF against about 2.2 pF at each cascode gate (coupling 0.78)
+xc5 s1 c4 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xc6 s2 c3 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* Wire-load estimates
+cw1 s1 vdd 20f
+cw2 s2 vdd 20f
+cw3 oxp vdd 30f
+cw4 oxn vdd 30f
+
+.ends ota

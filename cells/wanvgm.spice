@@ -1,0 +1,20 @@
+* Wanvgm variable-gain downconverter
+.include bias.spice
+.include ota.spice
+.include lpk.spice
+.include sink.spice
+.include quad.spice
+.include lobuf.spice
+.include ifload.spice
+.include cmfb.spice
+
+.subckt wanvgm vdd vss rfp rfn lop lon ifp ifn ctl hi iref
+xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbq vbr bias
+xota vdd rfp rfn vrfb vcg oxp oxn ota
+xsink oxp oxn vss vbq vbr sink
+xlpk oxp oxn fp fn vss lpk
+xquad fp fn lp ln ifp ifn vss quad
+xlobuf vdd vss lop lon vbn vlob lp ln lobuf
+xload vdd vss ifp ifn vlg hi ifload
+xcmfb vdd vss ifp ifn vcm vbn vlg cmfb
+.ends wanvgm

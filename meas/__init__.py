@@ -1,0 +1,1 @@
+"""Measurements on Wanvgm bench waveforms that a meas line cannot make."""

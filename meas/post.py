@@ -1,0 +1,291 @@
+"""Figures of the Wanvgm benches from the waveforms that their decks write.
+
+Run from the project root after a deck, with SIGNOFF_DIR naming its run folder:
+    python3 -m meas.post BENCH
+Each figure is printed as 'name = value'. A missing or unreadable file, or a figure that can't be
+made, ends the script with a non-zero exit and no figure of that bench.
+"""
+
+import glob
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .intercept import iip3_dbm
+from .margin import phase_margin, tian
+from .waves import MeasureError, average, db, dbm, read_complex, read_table, tone, worst
+
+BOLTZMANN = 1.380649e-23
+IF_PERIODS = 3
+RF_START = 5e-9
+SETTLE_BAND_V = 0.010
+SETTLE_BAND_SHARE = 0.02
+
+
+def folder():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name or not Path(name).is_dir():
+        raise MeasureError("SIGNOFF_DIR does not name the run folder")
+    return Path(name)
+
+
+def stimulus(path):
+    """The 'name value' lines that a deck echoes beside its waveform."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        try:
+            found[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable number in {line!r}") from None
+    return found
+
+
+def conversion(wave, stim):
+    """Differential IF and RF phasors of one run, each over whole periods of its own frequency."""
+    time, stop = wave["time"], wave["time"][-1]
+    rf_periods = math.floor((stop - RF_START) * stim["f_rf"] + 1e-6)
+    if_phasor = tone(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], stop, IF_PERIODS)
+    rf_phasor = tone(time, wave["v(rfp)"] - wave["v(rfn)"], stim["f_rf"], stop, rf_periods)
+    return if_phasor, rf_phasor
+
+
+def gain_of(path, stim_path):
+    wave, stim = read_table(path), stimulus(stim_path)
+    if_phasor, rf_phasor = conversion(wave, stim)
+    return db(abs(if_phasor) / abs(rf_phasor)), wave, stim
+
+
+def mix(run):
+    gain, wave, stim = gain_of(run / "mix.txt", run / "mix.stim")
+    time, stop = wave["time"], wave["time"][-1]
+    start = stop - IF_PERIODS / stim["f_if"]
+    inside = time >= start
+    common = (wave["v(ifp)"][inside] + wave["v(ifn)"][inside]) / 2
+    ripple = np.max(np.abs(common - average(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, stop, IF_PERIODS, stim["f_if"])))
+    return {"gain_db": gain, "cm_ripple_mv": 1e3 * ripple, "if_cm_v": float(np.mean(common))}
+
+
+def gain(run):
+    found = {}
+    for case in ("hh", "hl", "lh", "ll"):
+        found[f"{case}_db"] = gain_of(run / f"gain_{case}.txt", run / "gain.stim")[0]
+    found["span_db"] = found["hh_db"] - found["ll_db"]
+    found["overlap_db"] = found["lh_db"] - found["hl_db"]
+    found["high_range_db"] = found["hh_db"] - found["hl_db"]
+    found["low_range_db"] = found["lh_db"] - found["ll_db"]
+    return found
+
+
+FLAT_POINTS_GHZ = (0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 1.7, 2.0)
+
+
+def flat(run):
+    gains = {}
+    for path in sorted(glob.glob(str(run / "flat_*.txt"))):
+        gigahertz = float(Path(path).stem.split("_", 1)[1]) / 1e9
+        gains[gigahertz] = gain_of(path, Path(path).with_suffix(".stim"))[0]
+    if missing := [point for point in FLAT_POINTS_GHZ if not any(abs(point - have) < 1e-9 for have in gains)]:
+        raise MeasureError(f"no flatness run at {missing} GHz")
+    reference = next(value for point, value in gains.items() if abs(point - 0.5) < 1e-9)
+    deviations = {f"{point:g} GHz": value - reference for point, value in gains.items()}
+    name, worst_deviation = worst({key: abs(value) for key, value in deviations.items()}, key=max)
+    figures = {"dev_db": worst_deviation, "g_500mhz_db": reference}
+    figures |= {f"g_{round(point * 1000)}mhz_db": value for point, value in gains.items()}
+    return figures
+
+
+def two_tone(path, stim):
+    """(input dBm per tone, output tone dBm, output IM3 dBm), the worst side of each."""
+    wave = read_table(path)
+    f_lo, first, second = stim["f_lo"], stim["f_rf"], stim["f_rf"] + 10e6
+    products = {"tone1": (first, f_lo - first), "tone2": (second, f_lo - second),
+                "im3_low": (2 * first - second, f_lo - (2 * first - second)), "im3_high": (2 * second - first, f_lo - (2 * second - first))}
+    time, stop = wave["time"], wave["time"][-1]
+    window = 200e-9
+    if stop - time[0] < window:
+        raise MeasureError(f"{path}: the run is shorter than the 200 ns window")
+    if_diff, rf_diff = wave["v(ifp)"] - wave["v(ifn)"], wave["v(rfp)"] - wave["v(rfn)"]
+    levels = {}
+    for name, (rf, intermediate) in products.items():
+        levels[name] = (abs(rectangle(time, if_diff, intermediate, stop, window)), abs(rectangle(time, rf_diff, rf, stop, window)))
+    pin = dbm(min(levels["tone1"][1], levels["tone2"][1]))
+    out_tone = dbm(min(levels["tone1"][0], levels["tone2"][0]))
+    out_im3 = dbm(max(levels["im3_low"][0], levels["im3_high"][0]))
+    return pin, out_tone, out_im3
+
+
+def rectangle(time, value, frequency, stop, span):
+    """Complex peak amplitude over a span that holds whole periods of every product of the two-tone run."""
+    count = int(span * 64 * 2.2e9)
+    grid = stop - span + (np.arange(count) + 0.5) * span / count
+    cycles = frequency * span
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"{frequency:.6g} Hz has no whole number of periods in {span:.3g} s")
+    return 2 * np.mean(np.interp(grid, time, value) * np.exp(-2j * math.pi * frequency * grid))
+
+
+def iip3(run):
+    stim = stimulus(run / "iip3.stim")
+    figures = {}
+    for case, name in (("max", "iip3_dbm"), ("min", "iip3_min_dbm")):
+        levels = [two_tone(path, stim) for path in sorted(glob.glob(str(run / f"iip3_{case}_*.txt")))]
+        figures[name], figures[f"im3_slope_{case}"] = iip3_dbm(levels)
+    swing = read_table(run / "iip3_swing.txt")
+    time, stop = swing["time"], swing["time"][-1]
+    if_p = tone(time, swing["v(ifp)"], stim["f_if"], stop, IF_PERIODS)
+    if_n = tone(time, swing["v(ifn)"], stim["f_if"], stop, IF_PERIODS)
+    start = stop - IF_PERIODS / stim["f_if"]
+    inside = time >= start
+    figures["swing_side_v"] = max(abs(if_p), abs(if_n))
+    figures["swing_low_v"] = float(np.min(np.minimum(swing["v(ifp)"][inside], swing["v(ifn)"][inside])))
+    figures["swing_high_v"] = float(np.max(np.maximum(swing["v(ifp)"][inside], swing["v(ifn)"][inside])))
+    return figures
+
+
+def offset(run):
+    wave, stim = read_table(run / "offset.txt"), stimulus(run / "offset.stim")
+    time, step, f_lo = wave["time"], stim["step"], stim["f_lo"]
+    difference = 1e3 * (wave["v(ifp)"] - wave["v(ifn)"])
+    common = (wave["v(ifp)"] + wave["v(ifn)"]) / 2
+    high_max, high_min, low_max = (average(time, difference, stop, 8, f_lo) for stop in (step, 2 * step, 3 * step))
+    cm_max, cm_min = (average(time, common, stop, 8, f_lo) for stop in (step, 2 * step))
+    return {"vos_max_mv": high_max, "vos_min_mv": high_min, "dvos_mv": high_min - high_max,
+            "vos_low_mv": low_max, "dvos_mode_mv": low_max - high_max, "dcm_mv": 1e3 * (cm_min - cm_max)}
+
+
+def power(run):
+    wave, stim = read_table(run / "power.txt"), stimulus(run / "power.stim")
+    current = -average(wave["time"], wave["i(vvdd)"], wave["time"][-1], 16, stim["f_lo"])
+    return {"p_mw": 1e3 * stim["vdd"] * current, "idd_ma": 1e3 * current}
+
+
+def period_means(time, value, period, start):
+    edges = np.arange(start, time[-1] - period + 1e-15, period)
+    return edges + period, np.array([average(time, value, edge + period, 1, 1 / period) for edge in edges])
+
+
+def startup(run):
+    wave, stim = read_table(run / "startup.txt"), stimulus(run / "startup.stim")
+    time, supply = wave["time"], wave["v(vdd)"]
+    reached = np.nonzero(supply >= 0.9 * stim["vdd"])[0]
+    if not reached.size:
+        raise MeasureError("the supply never reaches 90%")
+    start = time[reached[0]]
+    period = 1 / stim["f_lo"]
+    ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, start)
+    _, current = period_means(time, -wave["i(vvdd)"], period, start)
+    tail = ends >= ends[-1] - 200e-9
+    if tail.sum() < 10:
+        raise MeasureError("the run is too short to find the settled values")
+    outside = (np.abs(common - common[tail].mean()) > SETTLE_BAND_V) | (np.abs(current / current[tail].mean() - 1) > SETTLE_BAND_SHARE)
+    if outside[tail].any():
+        raise MeasureError("the common mode or the supply current still moves in the last 200 ns")
+    last = ends[np.nonzero(outside)[0][-1]] if outside.any() else start
+    return {"settle_ns": 1e9 * (last - start), "if_cm_v": float(common[tail].mean()), "idd_ma": 1e3 * float(current[tail].mean())}
+
+
+def cmfb(run):
+    margins, gains = {}, {}
+    for path in sorted(glob.glob(str(run / "cmfb_*_v.txt"))):
+        case = Path(path).name[len("cmfb_"):-len("_v.txt")]
+        voltage, current = read_complex(path), read_complex(path.replace("_v.txt", "_i.txt"))
+        loop = tian((voltage["v(vlg_drive)"], voltage["i(vprobe)"]), (current["v(vlg_drive)"], current["i(vprobe)"]))
+        margins[case] = phase_margin(voltage["frequency"], loop)[0]
+        gains[case] = db(abs(loop[0]))
+    if len(margins) != 12:
+        raise MeasureError(f"found {len(margins)} loop cases, not 12 (two modes, two V_CTL extremes, three LO states)")
+    figures = {"pm_deg": worst(margins)[1], "loop_gain_db": worst(gains)[1]}
+    figures["pm_balanced_deg"] = worst({case: value for case, value in margins.items() if case.endswith("_0")})[1]
+    figures["pm_held_deg"] = worst({case: value for case, value in margins.items() if not case.endswith("_0")})[1]
+    figures["pm_low_mode_deg"] = worst({case: value for case, value in margins.items() if case.startswith("0_")})[1]
+    return figures
+
+
+def cmstep(run):
+    wave, stim = read_table(run / "cmstep.txt"), stimulus(run / "cmstep.stim")
+    time, period, step = wave["time"], 1 / stim["f_lo"], stim["step"]
+    ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, step - 10 * period)
+    before, after = common[ends <= step], common[ends > step]
+    settled = after[-5:].mean()
+    change = settled - before[-5:].mean()
+    if abs(change) < 1e-4:
+        raise MeasureError("the common-mode step is too small to read")
+    overshoot = max(0.0, float(np.max((after - settled) / change)) if change > 0 else float(np.max((settled - after) / -change)))
+    # damping of a second-order loop from its overshoot, then its phase margin
+    damping = 1.0 if overshoot <= 0 else -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
+    margin = math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+    return {"overshoot_pct": 100 * overshoot, "pm_step_deg": margin}
+
+
+def noise(run):
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    path = run / "noise.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    source = 4 * BOLTZMANN * 100.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 4 or words[0] != "held" or words[2] != "inoise":
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        density = float(words[3])
+        added = density ** 2 - source * (temperature + 273.15)
+        # a held quad passes white RF-path noise as the switching one does, over all LO harmonics,
+        # while the wanted sidebands carry 8 / pi^2 of the source noise
+        factor = (1 + added / (source * 290)) * math.pi ** 2 / 8
+        figures[f"nf_held_{'up' if float(words[1]) > 0 else 'down'}_db"] = 10 * math.log10(factor)
+    if len(figures) != 2:
+        raise MeasureError(f"{path}: expected two held states")
+    figures["nf_dsb_db"] = worst(figures, key=max)[1]
+    return figures
+
+
+def rfpath(run):
+    data = read_complex(run / "rfpath.txt")
+    frequency, response = data["frequency"].real, np.abs(data["fold"] / data["pins"])
+    reference = np.interp(0.5e9, frequency, response)
+    relative = 20 * np.log10(response / reference)
+    band = (frequency >= 0.2e9 - 1) & (frequency <= 2e9 + 1)
+    return {"rf_dev_db": float(np.max(np.abs(relative[band]))), "rf_peak_db": float(np.max(relative)),
+            "rf_gm_ms": 1e3 * float(reference)}
+
+
+def technique(run):
+    return {}
+
+
+BENCHES = {name: function for name, function in globals().items()
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        print(f"measuring {argv[1]}", file=sys.stderr)
+        figures = BENCHES[argv[1]](folder())
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}")
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is {value}")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
