@@ -5,23 +5,27 @@ BENCH ?= mix
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all test sim mix signoff pending plots clean
+.PHONY: all deps test sim mix signoff pending plots clean
 
 all: test signoff
 
+# Python packages of the measurement scripts
+deps:
+	python3 -m pip install -q -r requirements.txt
+
 # measurement scripts and their tests
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # one bench at one corner, for example make sim BENCH=gain CORNER=ss_cold
-sim:
+sim: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 mix:
 	$(MAKE) sim BENCH=mix CORNER=tt
 
 # every row at every corner, with the mismatch samples
-signoff:
+signoff: deps
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
@@ -29,3 +33,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# README curves from the last sign-off run
+plots:
+	python3 doc/plots.py

@@ -3,6 +3,7 @@
 .param tone2=1
 .param p_rf_dbm=-22
 
+
 vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
@@ -16,8 +17,8 @@ echo "f_rf $&f_rf" > iip3.stim
 echo "f_lo $&f_lo" >> iip3.stim
 echo "f_if $&f_if" >> iip3.stim
 
-* maximum gain at two levels well below the 1 dB point; 200 ns is whole periods of every product
-foreach level -22 -17
+* maximum gain at four levels below the 1 dB point; 200 ns is whole periods of every product
+foreach level -32 -27 -22 -17
   alterparam p_rf_dbm=$level
   reset
   tran 5p 220n
@@ -35,7 +36,7 @@ destroy all
 
 * lowest gain: low mode, minimum V_CTL
 alterparam tone2=1
-foreach level -14 -9
+foreach level -21 -16 -11 -6
   alterparam p_rf_dbm=$level
   reset
   alter vctl dc = $&vctl_min

@@ -16,7 +16,7 @@ foreach swing 0.2 -0.2
   alter vln dc = $&down
   noise v(ifp,ifn) vrf lin 1 110meg 110meg
   setplot noise1
-  let density = inoise_spectrum[0]
+  let density = inoise_spectrum
   echo "held {$swing} inoise $&density" >> noise.txt
   destroy all
 end

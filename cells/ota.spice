@@ -21,8 +21,8 @@ xm3 oxp c3 s1 vdd sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=96 ad=139.2 as=142.1 p
 xm4 oxn c4 s2 vdd sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
 
 * Cascode gate feed, about 2 kOhm so the gates settle in about 20 ns after a V_CTL step
-xrc3 vcg c3 vdd sky130_fd_pr__res_high_po w=1 l=5
-xrc4 vcg c4 vdd sky130_fd_pr__res_high_po w=1 l=5
+xrc3 vcg c3 vdd sky130_fd_pr__res_high_po w=2 l=1
+xrc4 vcg c4 vdd sky130_fd_pr__res_high_po w=2 l=1
 
 * Cross-coupled regulation, 8 pF against about 2.2 pF at each cascode gate (coupling 0.78)
 xc5 s1 c4 sky130_fd_pr__cap_mim_m3_1 w=63 l=63

@@ -1,29 +1,33 @@
-"""Third-order intercept from two-tone runs at two input levels."""
+"""Third-order intercept from two-tone runs at several input levels."""
 
 from .waves import MeasureError
 
-# IM3 must rise 3 dB per dB and the tones 1 dB per dB, or the levels are not in the cubic region
+# IM3 must rise 3 dB per dB and the tones 1 dB per dB, or a pair of levels is not in the cubic region
 IM3_SLOPE = (2.5, 3.5)
 TONE_SLOPE = (0.8, 1.2)
 
 
 def iip3_dbm(levels):
-    """IIP3 in dBm from [(input dBm per tone, output tone dBm, output IM3 dBm), ...] at two levels or more.
+    """IIP3 in dBm and the IM3 slope used, from [(input dBm per tone, output tone dBm, output IM3 dBm), ...].
 
-    Each level gives P_in + (P_tone - P_im3) / 2. The slopes between the lowest and highest level are
-    checked first, and the result is the value at the lowest level.
+    Each pair of neighbouring levels is checked for the cubic slopes. Of the pairs that pass, the one
+    whose IM3 slope is nearest 3 is used, and the intercept is P_in + (P_tone - P_im3) / 2 at its lower
+    level. A low level can sit on the simulator's floor and a high one can compress, so two levels or
+    more are needed and at least one pair must pass.
     """
     if len(levels) < 2:
-        raise MeasureError("the intercept needs two input levels")
+        raise MeasureError("the intercept needs two input levels or more")
     ordered = sorted(levels)
-    (low_in, low_tone, low_im3), (high_in, high_tone, high_im3) = ordered[0], ordered[-1]
-    step = high_in - low_in
-    if step < 1:
-        raise MeasureError(f"input levels {low_in} and {high_in} dBm are too close for a slope")
-    im3_slope, tone_slope = (high_im3 - low_im3) / step, (high_tone - low_tone) / step
-    if not IM3_SLOPE[0] <= im3_slope <= IM3_SLOPE[1]:
-        raise MeasureError(f"IM3 rises {im3_slope:.2f} dB/dB, not about 3: the levels are outside the cubic region "
-                           "or the IM3 products are lost in simulator noise")
-    if not TONE_SLOPE[0] <= tone_slope <= TONE_SLOPE[1]:
-        raise MeasureError(f"the tones rise {tone_slope:.2f} dB/dB, not about 1: the mixer compresses")
-    return low_in + (low_tone - low_im3) / 2, im3_slope
+    passed, seen = [], []
+    for (low_in, low_tone, low_im3), (high_in, high_tone, high_im3) in zip(ordered, ordered[1:]):
+        step = high_in - low_in
+        if step < 1:
+            raise MeasureError(f"input levels {low_in} and {high_in} dBm are too close for a slope")
+        im3_slope, tone_slope = (high_im3 - low_im3) / step, (high_tone - low_tone) / step
+        seen.append(f"{low_in:g} to {high_in:g} dBm: IM3 {im3_slope:.2f}, tones {tone_slope:.2f} dB/dB")
+        if IM3_SLOPE[0] <= im3_slope <= IM3_SLOPE[1] and TONE_SLOPE[0] <= tone_slope <= TONE_SLOPE[1]:
+            passed.append((abs(im3_slope - 3), low_in + (low_tone - low_im3) / 2, im3_slope))
+    if not passed:
+        raise MeasureError("no pair of levels is in the cubic region (" + "; ".join(seen) + ")")
+    _, intercept, slope = min(passed)
+    return intercept, slope

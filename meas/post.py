@@ -138,7 +138,13 @@ def iip3(run):
     figures = {}
     for case, name in (("max", "iip3_dbm"), ("min", "iip3_min_dbm")):
         levels = [two_tone(path, stim) for path in sorted(glob.glob(str(run / f"iip3_{case}_*.txt")))]
-        figures[name], figures[f"im3_slope_{case}"] = iip3_dbm(levels)
+        try:
+            figures[name], figures[f"im3_slope_{case}"] = iip3_dbm(levels)
+        except MeasureError as error:
+            # the lowest-gain intercept is a stretch figure, so its miss leaves the others standing
+            if case == "max":
+                raise
+            print(f"no figure {name}: {error}")
     swing = read_table(run / "iip3_swing.txt")
     time, stop = swing["time"], swing["time"][-1]
     if_p = tone(time, swing["v(ifp)"], stim["f_if"], stop, IF_PERIODS)
@@ -211,19 +217,27 @@ def cmfb(run):
 
 
 def cmstep(run):
+    """Damping of the common-mode loop from its recovery after a current step.
+
+    The loop pulls the common mode back after the first dip. A recovery that rings past its final value
+    does so by exp(-pi zeta / sqrt(1 - zeta^2)) of the dip, as a second-order step overshoots, which gives
+    the damping and then the phase margin. A recovery with no swing past the final value reads as zeta = 1.
+    """
     wave, stim = read_table(run / "cmstep.txt"), stimulus(run / "cmstep.stim")
     time, period, step = wave["time"], 1 / stim["f_lo"], stim["step"]
     ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, step - 10 * period)
-    before, after = common[ends <= step], common[ends > step]
-    settled = after[-5:].mean()
-    change = settled - before[-5:].mean()
-    if abs(change) < 1e-4:
-        raise MeasureError("the common-mode step is too small to read")
-    overshoot = max(0.0, float(np.max((after - settled) / change)) if change > 0 else float(np.max((settled - after) / -change)))
-    # damping of a second-order loop from its overshoot, then its phase margin
-    damping = 1.0 if overshoot <= 0 else -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
+    after = common[ends > step]
+    if after.size < 10:
+        raise MeasureError("the run ends too soon after the step")
+    error = after - after[-3:].mean()
+    first = int(np.argmax(np.abs(error)))
+    dip = error[first]
+    if abs(dip) < 1e-3:
+        raise MeasureError(f"the common-mode dip of {1e3 * abs(dip):.3g} mV is too small to read")
+    overshoot = max(0.0, float(np.max(-np.sign(dip) * error[first:]))) / abs(dip)
+    damping = 1.0 if overshoot <= 0 else min(1.0, -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2))
     margin = math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
-    return {"overshoot_pct": 100 * overshoot, "pm_step_deg": margin}
+    return {"dip_mv": 1e3 * abs(dip), "overshoot_pct": 100 * overshoot, "pm_step_deg": margin}
 
 
 def noise(run):

@@ -9,25 +9,37 @@ def cubic_levels(iip3, gain, inputs):
 
 
 def test_known_intercept_in_both_orders():
-    levels = cubic_levels(-1.5, 14.0, [-22, -17])
+    levels = cubic_levels(-1.5, 14.0, [-27, -22])
     assert iip3_dbm(levels)[0] == pytest.approx(-1.5, abs=1e-9)
     assert iip3_dbm(levels[::-1])[0] == pytest.approx(-1.5, abs=1e-9)
     assert iip3_dbm(levels)[1] == pytest.approx(3.0, abs=1e-9)
 
 
+def test_floor_at_the_lowest_level_is_passed_over():
+    levels = cubic_levels(4.0, 12.0, [-27, -22, -17])
+    floored = [levels[0][:2] + (levels[1][2] - 8,)] + levels[1:]
+    assert iip3_dbm(floored)[0] == pytest.approx(4.0, abs=1e-9)
+    assert iip3_dbm(floored[::-1])[0] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_compression_at_the_highest_level_is_passed_over():
+    levels = cubic_levels(-0.5, 16.0, [-27, -22, -17])
+    compressed = levels[:2] + [(-17, levels[2][1] - 3, levels[2][2] + 6)]
+    assert iip3_dbm(compressed)[0] == pytest.approx(-0.5, abs=1e-9)
+    assert iip3_dbm(compressed[::-1])[0] == pytest.approx(-0.5, abs=1e-9)
+
+
 def test_swapped_products_fail():
-    swapped = [(pin, im3, tone) for pin, tone, im3 in cubic_levels(-1.5, 14.0, [-22, -17])]
+    swapped = [(pin, im3, tone) for pin, tone, im3 in cubic_levels(-1.5, 14.0, [-27, -22])]
     with pytest.raises(MeasureError):
         iip3_dbm(swapped)
 
 
 def test_wrong_slopes_fail():
-    flat_im3 = [(-22, -8, -60), (-17, -3, -59)]
     with pytest.raises(MeasureError):
-        iip3_dbm(flat_im3)
-    compressed = [(-22, -8, -50), (-17, -5.5, -35)]
+        iip3_dbm([(-22, -8, -60), (-17, -3, -59)])
     with pytest.raises(MeasureError):
-        iip3_dbm(compressed)
+        iip3_dbm([(-22, -8, -50), (-17, -5.5, -35)])
 
 
 def test_missing_levels_fail():

@@ -1,0 +1,78 @@
+* technique: OTA current, quad current and IF common mode at both V_CTL extremes
+.include held.spice
+vprobe vlg_drive vlg_load dc 0
+
+.control
+set num_threads=1
+op
+set vbase = $&v(vlob)
+destroy all
+let up = $vbase + 0.2
+let down = $vbase - 0.2
+alter vlp dc = $&up
+alter vln dc = $&down
+alter @vrf[acmag] = 1
+
+* maximum V_CTL
+ac lin 1 200meg 200meg
+let gm1 = @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[gm]
+let ratio = abs(i(vfoldp) - i(vfoldn)) / abs(gm1 * (v(xcore.xota.g1) - v(xcore.xota.g2)))
+let gm1_ms = gm1 * 1000
+set ratio_max = "$&ratio"
+set gm1_max = "$&gm1_ms"
+destroy all
+op
+let ota = i(vota) * 1000
+let quad = i(vload) * 1000
+let common = (v(ifp) + v(ifn)) / 2
+let vsd = v(vdd) - v(xcore.xota.s1)
+let margin = @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat] - vsd
+set margin_max = "$&margin"
+set ota_max = "$&ota"
+set quad_max = "$&quad"
+set cm_max = "$&common"
+set vsd_max = "$&vsd"
+destroy all
+
+* minimum V_CTL
+alter vctl dc = $&vctl_min
+ac lin 1 200meg 200meg
+let gm1 = @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[gm]
+let ratio = abs(i(vfoldp) - i(vfoldn)) / abs(gm1 * (v(xcore.xota.g1) - v(xcore.xota.g2)))
+let gm1_ms = gm1 * 1000
+set ratio_min = "$&ratio"
+set gm1_min = "$&gm1_ms"
+destroy all
+op
+let ota = i(vota) * 1000
+let quad = i(vload) * 1000
+let common = (v(ifp) + v(ifn)) / 2
+let vsd = v(vdd) - v(xcore.xota.s1)
+set ota_min = "$&ota"
+set quad_min = "$&quad"
+set cm_min = "$&common"
+set vsd_min = "$&vsd"
+destroy all
+
+* figures
+let ota_ratio = $ota_max / $ota_min
+let quad_shift = 100 * abs($quad_max / $quad_min - 1)
+let cm_shift = 1000 * abs($cm_max - $cm_min)
+echo "ota_max_ma = $ota_max"
+echo "ota_min_ma = $ota_min"
+echo "ota_ratio = $&ota_ratio"
+echo "quad_max_ma = $quad_max"
+echo "quad_min_ma = $quad_min"
+echo "quad_shift_pct = $&quad_shift"
+echo "cm_max_v = $cm_max"
+echo "cm_min_v = $cm_min"
+echo "cm_shift_mv = $&cm_shift"
+echo "vsd_max_v = $vsd_max"
+echo "vsd_min_v = $vsd_min"
+echo "triode_margin_v = $margin_max"
+echo "gm1_max_ms = $gm1_max"
+echo "gm1_min_ms = $gm1_min"
+echo "fold_ratio_max = $ratio_max"
+echo "fold_ratio_min = $ratio_min"
+.endc
+.end

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any design work, and each fault found then is listed
+below with its fix and the bench that now covers it. The rows marked D were found while the first
+transistor-level cut was brought up, and the rows marked G come from a second reading of the plan
+and specification, about the model and the gain controller. Every bench named here is a deck in
+``benches/`` run by ``signoff run signoff/wanvgm.toml``. The figures without a row of the
+specification are printed as stretch rows of the same configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - A fixed cascode gate voltage leaves the input pair's V_SD to the pfet threshold, which spreads by
+       about 0.17 V over the corners, so no single V_CTL range serves every corner.
+     - Serious
+     - ctl drives the source of a diode-connected copy of the cascode at a fixed 20 uA, whose gate is the
+       cascode gate line. V_SD of the input device follows V_CTL at every corner.
+     - technique bench: ``vsd_m1_max`` and ``vsd_m1_min`` at every corner; gain bench: ``gain_1g``,
+       ``span`` and ``overlap`` at every corner.
+   * - R2
+     - A series low-mode switch across the IF nodes sits at the IF common mode and never turns on at
+       ss_cold and 1.62 V.
+     - Serious
+     - pfet switches whose sources are held at vdd place R_lo and C_lo from there to each IF node, so each
+       switch sees the full supply. See D2 for the shared source node.
+     - gain bench (``span``, ``overlap``) at ss_cold and ff_hot; cmfb bench in both modes.
+   * - R3
+     - An undamped Q = 8 peaking coil peaks the gain by 4 to 9 dB near 2 GHz.
+     - Serious
+     - A res_high_po resistor across each coil damps it. The coil is 4 nH against the quad-side node.
+     - rfpath bench (``rf_flat``, ``rf_peak``) and flat bench at every corner.
+   * - R4
+     - The IF swing at 1.62 V has only about 0.12 V of room below the common mode, so the output clips
+       before the input reaches the IIP3 target.
+     - Serious
+     - Folding nodes near 0.33 V, quad V_DS of 0.2 V or more at the bottom of the swing, loads saturated
+       at the top, IF common mode at VDD - 0.65 V.
+     - iip3 bench at every corner; ``if_swing`` at ss_cold.
+   * - R5
+     - The triode device's own output conductance takes part of the input current, so gm1 of the first
+       budget gave about 10.6 dB at the worst corner.
+     - Serious
+     - The gain budget carries gamma, and the input devices were sized for it (see D5 and D6).
+     - mix and gain benches at every corner; technique bench ``gm1_max_ms`` and ``fold_ratio_max`` /
+       ``fold_ratio_min`` at tt.
+   * - R6
+     - With the LO AC-coupled, every .op, .ac and .noise run sees a balanced quad with no RF-to-IF gain.
+     - Serious
+     - The cmfb, noise, rfpath and technique benches drive the quad gates of a core netlist through the
+       LO buffer's output resistance, balanced and held each way.
+     - cmfb bench (twelve cases, worst printed) with the cmstep transient cross-check.
+   * - R7
+     - R_lo from vdd lowers the DC load, so the offset jumps at each change of mode.
+     - Serious
+     - C_lo in series with R_lo blocks DC.
+     - offset bench: ``offset_low_mode`` and ``offset_mode_step`` at tt, 30 samples.
+   * - R8
+     - The folding-node charge drawn through the quad at each LO crossover kicks the IF common mode by
+       0.35 to 0.45 V p-p at 2 x LO.
+     - Serious
+     - IF node capacitance (C_if, the loads and the CMFB capacitors) of about 0.6 pF per side, a moderate
+       gate swing, and a small quad-side folding capacitance.
+     - mix bench ``cm_ripple`` at every corner; iip3 bench at ss_cold.
+   * - D1
+     - A quad gate swing of 0.4 V p-p passes only 0.73 of 2/pi of the folding current at tt.
+     - Major
+     - The LO buffer loads give about 0.49 V p-p.
+     - mix bench at every corner.
+   * - D2
+     - Low-mode branches from vdd load the IF common mode, and the low-mode CMFB phase margin falls to
+       31 to 36 deg at tt.
+     - Major
+     - The switch sources meet at a node tied to vdd through 48 kOhm, so the branches carry only
+       differential current.
+     - cmfb bench ``pm_deg`` (both modes) at every corner.
+   * - D3
+     - V_SD of the input device moves only 0.6 times as far as V_CTL, so a 0.05 to 0.25 V range gives an
+       OTA current ratio below 3.
+     - Major
+     - The V_CTL range is 0.02 to 0.32 V, kept in ``benches/stimulus.spice``.
+     - technique bench ``ota_ratio`` at tt.
+   * - D4
+     - An nfet diode holds the replica drain 0.4 V above the folding node, and cascode DIBL spoils the copy
+       at minimum V_CTL.
+     - Major
+     - Flipped voltage followers hold the replica drain near 0.3 V.
+     - technique bench ``quad_shift`` at tt.
+   * - D5
+     - A 24 um quad gives 10.6 dB at tt.
+     - Serious
+     - 48 um quad switches.
+     - mix bench at every corner.
+   * - D6
+     - At the hot corners the gain is near 10 dB.
+     - Serious
+     - Input overdrive of 0.3 V and 468 um input devices.
+     - mix, gain and power benches.
+   * - D7
+     - A V_CTL step moves the IF common mode by 0.45 V for about 100 ns.
+     - Major
+     - Cascode gate resistors of about 250 Ohm. About 40 mV remain, and vcg still takes about 100 ns to
+       cross the whole range because only the 20 uA diode current slews it. That part is still open.
+     - offset bench ``dcm_mv`` (printed); listed in ``signoff/pending`` as ``vctl_step``.
+   * - D8
+     - At maximum V_CTL the input device reaches saturation at the cold corners (V_DSsat less V_SD is
+       -0.10 V at ff_cold and +0.02 V at tt), because its overdrive comes from a diode at a fixed current
+       and falls with temperature. A threshold-plus-resistor bias was tried and gave less overdrive
+       everywhere without closing the spread.
+     - Major
+     - Still open. The gain, span and IIP3 rows are met at ff_cold, where the IIP3 fit uses the two lowest
+       levels.
+     - technique bench ``triode_margin`` at every corner; listed in ``signoff/pending`` as ``triode_edge``.
+   * - G1
+     - The gain controller's single table indexed by frequency and gain holds one code for a gain inside
+       the overlap, although hysteresis can leave the mixer in either mode there, so one of the two paths
+       is about 6 dB wrong.
+     - Serious
+     - Not built yet. The controller must keep one V_CTL table per mode, each covering the whole overlap,
+       choose the mode first and interpolate only in that mode's table. Its bench must request every
+       overlap gain from above and from below.
+     - Listed in ``signoff/pending`` as ``gainctl``.
+   * - G2
+     - The flattening table comes from a one-pole, one-zero model that can only rise or only fall with
+       frequency, while the transistors rise at 1.4 GHz and fall at 2 GHz. The controller then makes the
+       gain less flat, and no row compares the model away from 1 GHz.
+     - Serious
+     - Not built yet. The model must carry a resonant second-order response, be compared with the
+       transistor gain from 0.2 to 2 GHz at both V_CTL extremes, and some table codes must be checked on
+       the transistors.
+     - Listed in ``signoff/pending`` as ``model``.

@@ -1,0 +1,71 @@
+# Design notes
+
+Each entry is a failure met while the first transistor-level cut was brought up, with its cause and
+its fix. Figures come from schematic ngspice runs through `signoff sim`, named with their bench and
+corner.
+
+## Quad gate swing of 0.4 V p-p lost gain
+
+With 0.4 V p-p at each quad gate the quad passed only 0.73 of the ideal 2/pi of the folding current
+to the IF (block run of quad and lobuf at tt, 1.11 GHz LO, ideal current sinks). The switching
+window of a 24 um switch at 1.25 mA is wider than the plan's estimate. The lobuf loads were raised
+to 215 Ohm for about 0.49 V p-p, which gives 0.89 of 2/pi at tt and keeps the 10-90% edge at the
+quad gates at 81 ps at ss_hot against a quarter period of 118 ps at 2.11 GHz.
+
+## Low-mode branches loaded the common-mode loop
+
+With the low-mode switches' sources on vdd, each R_lo and C_lo branch loaded the IF common mode and
+put a pole-zero pair between 1.5 and 24 MHz into the CMFB loop. The low-mode phase margin fell to
+31 to 36 deg at tt (cmfb block run). The two switch sources now meet at a node that a 48 kOhm
+res_high_po ties to vdd. Each switch still sees the full supply as V_SG, so R2 stays fixed, but the
+branches carry only differential current and the loop is the same in both modes.
+
+## pfet thresholds higher than planned
+
+The pfet_01v8 threshold at L = 0.15 um is about 0.78 V at tt and 0.97 V at ss and -40 C on this
+PDK, far above the plan's hand figures. The cascode V_SG also rises with its current, so V_SD of
+the input device moves only 0.6 times as far as V_CTL. The V_CTL range was widened to 0.02 to
+0.32 V to keep the OTA current ratio above 3 (technique bench).
+
+## Replica mirror through an nfet diode
+
+An nfet diode on the replica drain held that drain about 0.4 V above the folding node. The
+cascode's drain-induced barrier lowering then moved the replica's V_SD by tens of mV at minimum
+V_CTL, so the replica no longer copied the OTA. The replica and fixed sink lines are driven by
+flipped voltage followers that hold the replica drain near 0.3 V, the folding-node voltage.
+
+## Conversion gain of 10.6 dB with a 24 um quad
+
+The first full mix run gave 10.6 dB at tt (mix bench). The quad's input resistance of about
+80 Ohm shared the folding current with the cascode-side capacitance of the sinks and cascodes. The
+quad switches were doubled to 48 um, and the V_LOB copy device to 4 um so that it keeps the quad's
+current density. The gain rose to 12.7 dB at tt but stayed near 10 dB at ss_hot and ff_hot.
+
+## Low gain at the hot corners
+
+At 85 C the mobility falls, so gm1 = beta V_SD falls at the same V_SD. The input devices also
+ran at 0.4 V of overdrive, which cost current (I = gm1 (V_ov - V_SD/2)) and raised gds1, so the
+cascode took only 0.67 of the input current at ss_hot. The input-pair bias diode now runs at
+120 uA for 0.3 V of overdrive at tt, and the input devices were widened to 468 um. The gain rose
+to 16.1 dB at tt and 13.2 dB at ss_hot, and the supply current fell to 21.9 mA (mix and power
+benches).
+
+## Common-mode glitch at a V_CTL step
+
+A step of V_CTL moved the IF common mode by 0.45 V for about 100 ns (offset bench, tt, with the
+waveforms written out). The OTA cascode gates followed vcg through 2 kOhm and about 10 pF while the
+replica gate sat on vcg directly, so the sinks changed their current before the OTA did. The
+cascode gate resistors are now about 250 Ohm, and the glitch is about 40 mV and settles within about
+40 ns. The vcg line itself still takes about 100 ns to cross the whole V_CTL range, because only the
+20 uA V_CTL diode current slews it. The offset bench therefore holds each setting for 50 ns instead
+of 20 ns.
+
+## Input device at the triode edge when cold
+
+At maximum V_CTL, V_SD of the input device reaches its V_DSsat at the cold corners (technique bench,
+triode_margin). Its gate bias is a pfet diode at a fixed current, whose overdrive falls with
+temperature while the V_CTL diode keeps V_SD near 0.24 to 0.29 V. A bias of a near-threshold diode
+plus 50 uA through about 4.4 kOhm was tried: the overdrive fell at every corner, the OTA current ratio
+fell to 3.0 at tt, and the spread from tt to ff_cold stayed about 0.11 V, so it was taken back. The
+miss stays open. It bends the IM3 slope at ff_cold, where the IIP3 fit now finds its cubic region
+between -32 and -27 dBm.
