@@ -3,14 +3,14 @@
 .subckt lpk oxp oxn fp fn vss
 
 * Positive side, 4 nH with Q = 8 at 2 GHz and 30 fF/nH split over both ends
-* 4 nH peaks the response against about 1.3 pF on the cascode side with the quad near 80 Ohm.
+* 4 nH keeps the RF path within 1.2 dB of its 0.5 GHz value up to 2 GHz with the 48 um quad.
 cap oxp vss 60f
 lp oxp mp 4n
 rsp mp fp 6.28
 cbp fp vss 60f
 
 * Damping, about 1.7 kOhm across the coil
-* It costs 0.1 dB at 2 GHz with the present quad and limits the peak if the quad gets stronger.
+* It holds the peak at ff_cold to about 1.2 dB.
 xrdp oxp fp vss sky130_fd_pr__res_high_po w=1 l=4
 
 * Negative side

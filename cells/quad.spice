@@ -4,7 +4,7 @@
 
 * Switches M7 to M10
 * W = 48 um halves the quad input resistance against the cascode-side capacitance. The folding node
-* takes the two inner diffusion strips of each device and the IF node the three outer ones,
+* takes the four inner diffusion strips of each device and the IF node the five others,
 * to keep the quad-side folding capacitance small.
 xm7 ifp lp fp vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32
 xm8 ifn ln fp vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=6.96 pd=62.9 ps=50.32

@@ -32,24 +32,24 @@ no layout yet), from the sign-off run `signoff run signoff/wanvgm.toml` of this 
 is taken over the five corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; ff at 1.98 V, 85 C and
 -40 C), and the offsets over 30 fixed-seed mismatch samples at tt, ss_hot and ss_cold.
 
-| figure | limit | tt | worst | bench |
+| figure | limit | tt | worst | view, bench |
 |---|---|---|---|---|
-| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 13.2 dB (ss_hot) | mix, gain |
-| gain span, highest to lowest setting | at least 14 dB | 22.8 dB | 18.7 dB (ff_cold) | gain |
-| overlap between the modes | at least 1 dB | 11.0 dB | 5.3 dB (ff_cold) | gain |
-| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 1.8 dB | 2.4 dB (ss_hot) | flat |
-| IIP3 at maximum gain, per tone | at least -2 dBm | +1.8 dBm | 0.0 dBm (ss_cold) | iip3 |
-| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 30.3 mV | 33.1 mV (ss_cold) | offset |
-| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 29.7 mV | 32.4 mV (ss_cold) | offset |
-| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.6 mV | 0.64 mV (ss_cold) | offset |
-| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 91 deg (ff_hot) | cmfb |
-| total power from 1.8 V, bias reference included | at most 52 mW | 39.4 mW | | power |
-| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 868 ns | 1232 ns (ss_cold) | startup |
-| DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 10.2 dB | 12.8 dB (ss_hot) | noise |
-| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.0 dBm | not found at ff_cold | iip3 |
-| OTA current, maximum over minimum V_CTL | at least 3 | 3.58 | | technique |
-| quad current change over the V_CTL range | at most 15% | 1.5% | | technique |
-| IF common-mode change over the V_CTL range | at most 10 mV | 0.34 mV | | technique |
+| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 13.2 dB (ss_hot) | schematic, mix, gain |
+| gain span, highest to lowest setting | at least 14 dB | 22.8 dB | 18.7 dB (ff_cold) | schematic, gain |
+| overlap between the modes | at least 1 dB | 11.0 dB | 5.3 dB (ff_cold) | schematic, gain |
+| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 1.8 dB | 2.4 dB (ss_hot) | schematic, flat |
+| IIP3 at maximum gain, per tone | at least -2 dBm | +1.8 dBm | 0.0 dBm (ss_cold) | schematic, iip3 |
+| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 30.3 mV | 33.1 mV (ss_cold) | schematic, offset |
+| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 29.7 mV | 32.4 mV (ss_cold) | schematic, offset |
+| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.6 mV | 0.64 mV (ss_cold) | schematic, offset |
+| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 91 deg (ff_hot) | schematic, cmfb |
+| total power from 1.8 V, bias reference included | at most 52 mW | 39.4 mW | | schematic, power |
+| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 868 ns | 1232 ns (ss_cold) | schematic, startup |
+| DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 10.2 dB | 12.8 dB (ss_hot) | schematic, noise |
+| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.0 dBm | not found at ff_cold | schematic, iip3 |
+| OTA current, maximum over minimum V_CTL | at least 3 | 3.58 | | schematic, technique |
+| quad current change over the V_CTL range | at most 15% | 1.5% | | schematic, technique |
+| IF common-mode change over the V_CTL range | at most 10 mV | 0.34 mV | | schematic, technique |
 
 The gain against RF frequency at each corner and the IF output of the mix run at tt are drawn below
 (`make plots` after a sign-off run; it needs matplotlib).
