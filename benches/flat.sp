@@ -16,7 +16,7 @@ foreach rf 0.2e9 0.3e9 0.5e9 0.7e9 1.0e9 1.4e9 1.7e9 1.85e9 2.0e9
   alterparam f_rf=$rf
   reset
   tran 5p 60n
-  wrdata flat_{$rf}.txt v(ifp) v(ifn) v(rfp) v(rfn)
+  wrdata flat_{$rf}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lp) v(xdut.ln)
   echo "f_rf $&f_rf" > flat_{$rf}.stim
   echo "f_lo $&f_lo" >> flat_{$rf}.stim
   echo "f_if $&f_if" >> flat_{$rf}.stim

@@ -73,7 +73,8 @@ specification are printed as stretch rows of the same configuration.
      - A quad gate swing of 0.4 V p-p passes only 0.73 of 2/pi of the folding current at tt.
      - Major
      - The LO buffer loads give about 0.49 V p-p.
-     - mix bench at every corner.
+     - mix bench at every corner; flat bench ``lo_edge`` (slowest edge at a quad gate at 2.11 GHz) at
+       every corner.
    * - D2
      - Low-mode branches from vdd load the IF common mode, and the low-mode CMFB phase margin falls to
        31 to 36 deg at tt.

@@ -16,7 +16,7 @@ import numpy as np
 
 from .intercept import iip3_dbm
 from .margin import phase_margin, tian
-from .waves import MeasureError, average, db, dbm, read_complex, read_table, tone, worst
+from .waves import MeasureError, average, db, dbm, edges, read_complex, read_table, tone, worst
 
 BOLTZMANN = 1.380649e-23
 IF_PERIODS = 3
@@ -100,6 +100,15 @@ def flat(run):
     name, worst_deviation = worst({key: abs(value) for key, value in deviations.items()}, key=max)
     figures = {"dev_db": worst_deviation, "g_500mhz_db": reference}
     figures |= {f"g_{round(point * 1000)}mhz_db": value for point, value in gains.items()}
+
+    # time the quad gate edges at the highest LO, over the second half of the run
+    top = max(glob.glob(str(run / "flat_*.txt")), key=lambda path: float(Path(path).stem.split("_", 1)[1]))
+    wave = read_table(top)
+    times = []
+    for gate in ("v(xdut.lp)", "v(xdut.ln)"):
+        rise, fall, swing = edges(wave["time"], wave[gate], wave["time"][-1] / 2)
+        times += [rise, fall]
+    figures |= {"lo_edge_ps": 1e12 * max(times), "lo_gate_pp_v": swing}
     return figures
 
 

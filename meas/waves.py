@@ -123,3 +123,40 @@ def read_table_rows(path, width):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     return table
+
+
+def edges(time, value, start):
+    """Mean 10-90% rise and fall times of a two-level wave after start, in seconds, and its swing.
+
+    The levels are the medians of the samples above and below the midpoint, and each crossing of the
+    midpoint is timed from its 10% to its 90% point by interpolation.
+    """
+    inside = time >= start
+    t, v = time[inside], value[inside]
+    if t.size < 4:
+        raise MeasureError("too few samples to time edges")
+    middle = (v.max() + v.min()) / 2
+    above, below = v[v > middle], v[v < middle]
+    if not above.size or not below.size:
+        raise MeasureError("the wave has no two levels")
+    low, high = float(np.median(below)), float(np.median(above))
+    ten, ninety = low + 0.1 * (high - low), low + 0.9 * (high - low)
+
+    def crossing(index, level):
+        return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+    rises, falls = [], []
+    for index in np.nonzero(np.diff(np.sign(v - middle)) != 0)[0]:
+        rising = v[index + 1] > v[index]
+        first, last = (ten, ninety) if rising else (ninety, ten)
+        before, after = index, index + 1
+        while before > 0 and (v[before] > first if rising else v[before] < first):
+            before -= 1
+        while after < v.size - 1 and (v[after] < last if rising else v[after] > last):
+            after += 1
+        if before == 0 or after == v.size - 1:
+            continue
+        (rises if rising else falls).append(crossing(after - 1, last) - crossing(before, first))
+    if len(rises) < 2 or len(falls) < 2:
+        raise MeasureError(f"found {len(rises)} rising and {len(falls)} falling edges, too few to time")
+    return float(np.mean(rises)), float(np.mean(falls)), float(high - low)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.waves import MeasureError, average, db, dbm, read_complex, read_table, tone, worst
+from meas.waves import MeasureError, average, db, dbm, edges, read_complex, read_table, tone, worst
 
 
 def uneven_time(stop, count, seed=3):
@@ -75,3 +75,30 @@ def test_tables_fail_when_missing_or_garbled(tmp_path):
     unpaired.write_text("frequency v(x) i(vprobe)\n1 2 3\n2 3 4\n")
     with pytest.raises(MeasureError):
         read_complex(unpaired)
+
+
+def trapezoid(period, ramp, count=20, points=400):
+    time = np.linspace(0, count * period, count * points + 1)
+    phase = (time % period) / period
+    up = np.clip(phase * period / ramp, 0, 1)
+    down = np.clip(1 - (phase - 0.5) * period / ramp, 0, 1)
+    return time, np.where(phase < 0.5, up, down)
+
+
+def test_edges_of_a_trapezoid():
+    period = 1 / 2.11e9
+    time, value = trapezoid(period, 50e-12)
+    rise, fall, swing = edges(time, 0.2 + 0.5 * value, 2 * period)
+    assert rise == pytest.approx(40e-12, rel=0.02)
+    assert fall == pytest.approx(40e-12, rel=0.02)
+    assert swing == pytest.approx(0.5, rel=0.05)
+    rise, fall, _ = edges(time, -value, 2 * period)
+    assert rise == pytest.approx(40e-12, rel=0.02) and fall == pytest.approx(40e-12, rel=0.02)
+
+
+def test_edges_fail_without_two_levels():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(MeasureError):
+        edges(time, np.full_like(time, 0.9), 0)
+    with pytest.raises(MeasureError):
+        edges(time, time, 0)

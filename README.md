@@ -44,6 +44,7 @@ is taken over the five corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; 
 | offset change between the V_CTL extremes, every sample | at most 10 mV | 0.6 mV | 0.64 mV (ss_cold) | schematic, offset |
 | CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 91 deg (ff_hot) | schematic, cmfb |
 | total power from 1.8 V, bias reference included | at most 52 mW | 39.4 mW | | schematic, power |
+| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 69 ps | 73 ps (ss_hot) | schematic, flat |
 | start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 868 ns | 1232 ns (ss_cold) | schematic, startup |
 | DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 10.2 dB | 12.8 dB (ss_hot) | schematic, noise |
 | IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.0 dBm | not found at ff_cold | schematic, iip3 |
