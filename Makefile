@@ -5,7 +5,7 @@ BENCH ?= mix
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps test sim mix signoff pending plots clean
+.PHONY: all deps test sim mix signoff pending plots crossings clean
 
 all: test signoff
 
@@ -37,3 +37,8 @@ clean:
 # README curves from the last sign-off run
 plots:
 	python3 doc/plots.py
+
+# the shortest bench of each block at the crossings of the specification's ranges (outside CI)
+CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high
+crossings: deps
+	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique --corner $(CROSSINGS) -j $(JOBS)

@@ -119,6 +119,13 @@ specification are printed as stretch rows of the same configuration.
      - Still open. The gain, span and IIP3 rows are met at ff_cold, where the IIP3 fit uses the two lowest
        levels.
      - technique bench ``triode_margin`` at every corner; listed in ``signoff/pending`` as ``triode_edge``.
+   * - D9
+     - At the crossing ff, 85 C, 1.62 V the conversion gain at 1 GHz is 11.7 dB.
+     - Serious
+     - Still open. A wider V_CTL range reached 12.3 dB but broke the triode margin at tt, so it was not
+       kept.
+     - ``make crossings`` (sweeps/crossings.toml), recorded in the design notes; listed in
+       ``signoff/pending`` as ``crossing_gain``.
    * - G1
      - The gain controller's single table indexed by frequency and gain holds one code for a gain inside
        the overlap, although hysteresis can leave the mixer in either mode there, so one of the two paths

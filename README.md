@@ -84,6 +84,7 @@ Other targets:
 | `make signoff` | every row at every corner with the mismatch samples, about 5 minutes on 8 cores |
 | `make pending` | the open items |
 | `make plots` | the two curves above, from the last sign-off run |
+| `make crossings` | the shortest benches at four crossings of the supply, temperature and passive ranges, outside CI (results in `doc/design_notes.md`) |
 
 ## Ports
 

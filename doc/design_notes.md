@@ -69,3 +69,31 @@ plus 50 uA through about 4.4 kOhm was tried: the overdrive fell at every corner,
 fell to 3.0 at tt, and the spread from tt to ff_cold stayed about 0.11 V, so it was taken back. The
 miss stays open. It bends the IM3 slope at ff_cold, where the IIP3 fit now finds its cubic region
 between -32 and -27 dBm.
+
+## Runs at the crossings of the ranges
+
+`make crossings` runs the mix, gain, flat, iip3, cmfb, startup and technique benches once at four
+corners that the sign-off does not hold: ff at 85 C and 1.62 V (ff_hot_low), ss at -40 C and 1.62 V
+with low resistors and capacitors (ss_cold_passive_low), ff at 85 C and 1.98 V with high resistors
+and capacitors (ff_hot_passive_high), and ss at 85 C and 1.98 V (ss_hot_high). The configuration is
+`sweeps/crossings.toml`, which adds these corners to the sign-off configuration.
+
+| figure | limit | worst at the crossings | where |
+|---|---|---|---|
+| conversion gain at 1 GHz | at least 12 dB | 11.7 dB, missed | ff_hot_low |
+| span | at least 14 dB | 19.3 dB | ff_hot_passive_high |
+| overlap | at least 1 dB | 8.2 dB | ff_hot_low |
+| flatness | at most 3 dB | 2.6 dB | ff_hot_low |
+| IIP3 at maximum gain | at least -2 dBm | -1.9 dBm | ss_cold_passive_low |
+| CMFB phase margin | at least 50 deg | 90 deg | ff_hot_low |
+| start-up | at most 2000 ns | 994 ns | ss_cold_passive_low |
+| OTA current ratio | at least 3 | 3.02 | ff_hot_passive_high |
+| slowest quad gate edge at 2.11 GHz | at most 118 ps | 73 ps | ss_hot_high |
+
+The gain miss at ff_hot_low is open and listed in `signoff/pending`. The hot corners lose gain
+through the mobility, and at the low supply V_SD of the input device is 16 mV lower than at 1.98 V.
+Raising the top of the V_CTL range to 0.35 V gave 12.3 dB there, but it put the input device at the
+edge of saturation at tt and cut the IIP3 margin at the cold corners, so the range was kept at
+0.32 V. In held-LO runs the quad's input resistance (about 90 Ohm with the IF load behind it) and
+the sinks' output conductance (2.5 mS per side) take about a quarter of the folding current, which
+is where the next gain is to be found.
