@@ -45,4 +45,8 @@ xm7 vlg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xc2 ifp vlg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc3 ifn vlg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* wire-load estimates, sense and reference nodes
+cwvs vs vss 5f
+cwvr vr vss 5f
+
 .ends cmfb

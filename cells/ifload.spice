@@ -26,4 +26,9 @@ xc14 ifn m14 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xc15 ifp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc16 ifn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
+* wire-load estimates, IF routing across the load array and the load gate line
+cwifp ifp vss 20f
+cwifn ifn vss 20f
+cwvlg vlg vss 15f
+
 .ends ifload

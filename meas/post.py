@@ -284,10 +284,6 @@ def rfpath(run):
             "rf_gm_ms": 1e3 * float(reference)}
 
 
-def technique(run):
-    return {}
-
-
 BENCHES = {name: function for name, function in globals().items()
            if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath")}
 
