@@ -34,7 +34,7 @@ is taken over the five corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; 
 
 | figure | limit | tt | worst | view, bench |
 |---|---|---|---|---|
-| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 13.2 dB (ss_hot) | schematic, mix, gain |
+| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 13.1 dB (ss_hot) | schematic, mix, gain |
 | gain span, highest to lowest setting | at least 14 dB | 22.8 dB | 18.7 dB (ff_cold) | schematic, gain |
 | overlap between the modes | at least 1 dB | 11.0 dB | 5.3 dB (ff_cold) | schematic, gain |
 | gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 1.8 dB | 2.4 dB (ss_hot) | schematic, flat |
@@ -42,7 +42,7 @@ is taken over the five corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; 
 | IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 30.3 mV | 33.1 mV (ss_cold) | schematic, offset |
 | IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 29.7 mV | 32.4 mV (ss_cold) | schematic, offset |
 | offset change between the V_CTL extremes, every sample | at most 10 mV | 0.6 mV | 0.64 mV (ss_cold) | schematic, offset |
-| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 91 deg (ff_hot) | schematic, cmfb |
+| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 90.5 deg (ff_hot) | schematic, cmfb |
 | total power from 1.8 V, bias reference included | at most 52 mW | 39.4 mW | | schematic, power |
 | slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 69 ps | 73 ps (ss_hot) | schematic, flat |
 | start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 868 ns | 1232 ns (ss_cold) | schematic, startup |
