@@ -84,7 +84,7 @@ and capacitors (ff_hot_passive_high), and ss at 85 C and 1.98 V (ss_hot_high). T
 | span | at least 14 dB | 19.3 dB | ff_hot_passive_high |
 | overlap | at least 1 dB | 8.2 dB | ff_hot_low |
 | flatness | at most 3 dB | 2.6 dB | ff_hot_low |
-| IIP3 at maximum gain | at least -2 dBm | -1.9 dBm | ss_cold_passive_low |
+| IIP3 at maximum gain | at least -2 dBm | -1.8 dBm | ss_cold_passive_low |
 | CMFB phase margin | at least 50 deg | 90 deg | ff_hot_low |
 | start-up | at most 2000 ns | 994 ns | ss_cold_passive_low |
 | OTA current ratio | at least 3 | 3.02 | ff_hot_passive_high |
