@@ -5,9 +5,9 @@ BENCH ?= mix
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps test sim mix signoff pending plots crossings clean
+.PHONY: all deps test sim mix layout pictures signoff pending plots crossings clean
 
-all: test signoff
+all: test layout signoff
 
 # Python packages of the measurement scripts
 deps:
@@ -24,15 +24,36 @@ sim: deps
 mix:
 	$(MAKE) sim BENCH=mix CORNER=tt
 
+# drawn core, GDS into build/gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := ota quad
+
+layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/reduced/%.spice)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/mag/$*
+	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
+	test -s $@
+
+# extraction with parallel fingers merged, which the whole-mixer benches simulate
+build/reduced/%.spice: build/gds/%.gds layout/merge_fingers.py cells/%.spice
+	signoff extract signoff/wanvgm_core.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 # every row at every corner, with the mismatch samples
-signoff: deps
+signoff: deps layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/wanvgm_core.toml -j $(JOBS)
 
 pending:
 	@cat signoff/pending
 
 clean:
 	rm -rf build
+
+# pictures of the drawn cells, with KLayout's Python
+pictures: layout
+	$(PYTHON_EXE) doc/layout_plots.py
 
 # README curves from the last sign-off run
 plots:

@@ -2,6 +2,8 @@
 .include ../cells/bias.spice
 .include ../cells/ota.spice
 .include ../cells/lpk.spice
+.include ../cells/repfollow.spice
+.include ../cells/fixfollow.spice
 .include ../cells/sink.spice
 .include ../cells/quad.spice
 .include ../cells/ifload.spice
@@ -9,11 +11,14 @@
 .include stimulus.spice
 
 * Quad gates come from the bench through the LO buffer's output resistance. The supplies of the OTA
-* and of the IF load, the folding path and the load-gate line are split so that a bench can probe them.
-.subckt core vdd vdd_ota vdd_load vss rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load
-xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbq vbr bias
-xota vdd_ota rfp rfn vrfb vcg oxp oxn ota
-xsink oxp oxn vss vbq vbr sink
+* and of the IF load, the folding path, the load-gate line and the two follower lines are split so
+* that a bench can probe them.
+.subckt core vdd vdd_ota vdd_load vss rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load
+xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xrepf vdd vss vbp vc rr vbr_drive vbr_load repfollow
+xfixf vdd vss vbp vc vbq_drive vbq_load fixfollow
+xota vdd_ota vss rfp rfn vrfb vcg oxp oxn ota
+xsink fold_p fold_n vss vbq_load vbr_load sink
 xlpk oxp oxn fold_p fold_n vss lpk
 xquad quad_p quad_n lp ln ifp ifn vss quad
 xload vdd_load vss ifp ifn vlg_load hi ifload

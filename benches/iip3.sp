@@ -17,8 +17,8 @@ echo "f_rf $&f_rf" > iip3.stim
 echo "f_lo $&f_lo" >> iip3.stim
 echo "f_if $&f_if" >> iip3.stim
 
-* maximum gain at four levels below the 1 dB point; 200 ns is whole periods of every product
-foreach level -32 -27 -22 -17
+* maximum gain at three levels well below the 1 dB point; 200 ns is whole periods of every product
+foreach level -32 -27 -22
   alterparam p_rf_dbm=$level
   reset
   tran 5p 220n

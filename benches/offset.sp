@@ -2,20 +2,34 @@
 .include harness.spice
 .param a_rf=0
 
-* high mode at maximum V_CTL, then minimum, then low mode at maximum
-* Each step settles in about 40 ns, so each segment is 50 ns long.
+* hold high mode at maximum V_CTL, at minimum, back at maximum, then low mode at maximum
+* The step back to maximum V_CTL is slew-limited, because only the 20 uA of the V_CTL diode pulls vcg
+* down, and it needs about 230 ns at ss_hot. Each hold is the longest that mismatch samples at tt,
+* ss_hot and ss_cold needed to bring their last 8 LO periods within 0.1 mV of the settled offset.
+.param hold_max=60n hold_min=110n hold_back=230n hold_low=150n t_edge=0.5n
+.param end_max={hold_max} end_min={end_max+hold_min} end_back={end_min+hold_back} end_low={end_back+hold_low}
+.csparam end_max={end_max}
+.csparam end_min={end_min}
+.csparam end_back={end_back}
+.csparam end_low={end_low}
+
 vvdd vdd 0 {vdd}
-vctl vdd ctl pwl(0 {vctl_max} 50n {vctl_max} 50.5n {vctl_min} 100n {vctl_min} 100.5n {vctl_max})
+vctl vdd ctl pwl(0 {vctl_max} {end_max} {vctl_max} {end_max+t_edge} {vctl_min} {end_min} {vctl_min} {end_min+t_edge} {vctl_max})
 iref vdd iref {i_ref}
-vhi hi 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+vhi hi 0 pwl(0 {vdd} {end_back} {vdd} {end_back+t_edge} 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 150n
+tran 5p $&end_low
 wrdata offset.txt v(ifp) v(ifn)
+
+* write the segment ends for the readings
 echo "f_lo $&f_lo" > offset.stim
-echo "step 50e-9" >> offset.stim
+echo "end_max $&end_max" >> offset.stim
+echo "end_min $&end_min" >> offset.stim
+echo "end_back $&end_back" >> offset.stim
+echo "end_low $&end_low" >> offset.stim
 .endc
 .end

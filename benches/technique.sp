@@ -2,6 +2,18 @@
 .include held.spice
 vprobe vlg_drive vlg_load dc 0
 
+* probe finger of the input device
+* One 4.5 um finger of M1, outside every cell, with its gate, drain, source and body held at g1, s1 and
+* the OTA supply of the core's M1. It carries one finger's share of the M1 current at the same bias,
+* so gm1 is fingers times its gm and its V_DSsat is that of M1. Device reads inside the drawn OTA would
+* not survive extraction, which renames its devices one a finger. fingers must follow xm1 in the ota cell.
+.param fingers=128
+.csparam fingers={fingers}
+egate probe_g 0 xcore.xota.g1 0 1
+edrain probe_d 0 xcore.xota.s1 0 1
+esource probe_s 0 vdd_ota 0 1
+xprobe probe_d probe_g probe_s probe_s sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
 .control
 set num_threads=1
 op
@@ -15,7 +27,7 @@ alter @vrf[acmag] = 1
 
 * maximum V_CTL
 ac lin 1 200meg 200meg
-let gm1 = @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[gm]
+let gm1 = fingers * @m.xprobe.msky130_fd_pr__pfet_01v8[gm]
 let ratio = abs(i(vfoldp) - i(vfoldn)) / abs(gm1 * (v(xcore.xota.g1) - v(xcore.xota.g2)))
 let gm1_ms = gm1 * 1000
 set ratio_max = "$&ratio"
@@ -26,7 +38,11 @@ let ota = i(vota) * 1000
 let quad = i(vload) * 1000
 let common = (v(ifp) + v(ifn)) / 2
 let vsd = v(vdd) - v(xcore.xota.s1)
-let margin = @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat] - vsd
+let margin = @m.xprobe.msky130_fd_pr__pfet_01v8[vdsat] - vsd
+* compare the probe with half the OTA supply current, which M1 carries
+let probe = fingers * abs(i(esource)) * 1000
+let match_ratio = probe / (ota / 2)
+set match_max = "$&match_ratio"
 set margin_max = "$&margin"
 set ota_max = "$&ota"
 set quad_max = "$&quad"
@@ -37,7 +53,7 @@ destroy all
 * minimum V_CTL
 alter vctl dc = $&vctl_min
 ac lin 1 200meg 200meg
-let gm1 = @m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8[gm]
+let gm1 = fingers * @m.xprobe.msky130_fd_pr__pfet_01v8[gm]
 let ratio = abs(i(vfoldp) - i(vfoldn)) / abs(gm1 * (v(xcore.xota.g1) - v(xcore.xota.g2)))
 let gm1_ms = gm1 * 1000
 set ratio_min = "$&ratio"
@@ -74,5 +90,6 @@ echo "gm1_max_ms = $gm1_max"
 echo "gm1_min_ms = $gm1_min"
 echo "fold_ratio_max = $ratio_max"
 echo "fold_ratio_min = $ratio_min"
+echo "probe_match = $match_max"
 .endc
 .end

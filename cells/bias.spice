@@ -1,6 +1,6 @@
 * Bias and replica
 
-.subckt bias vdd vss iref ctl vcg vrfb vlob vcm vbn vbq vbr
+.subckt bias vdd vss iref ctl vcg vrfb vlob vcm vbn vbp vc rr
 
 * Reference diode, 50 uA at 12.5 uA/um
 xm0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,29 +20,16 @@ xmnl vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25
 xmpc vcg vcg ctl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnc vcg vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* Input-pair gate bias, one 4.5 um input finger at 120 uA for an overdrive of 0.3 V at tt
-xmpr vrfb vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* Input-pair gate bias, three hvt fingers of the input size at 120 uA
+* The hvt threshold rises faster than the input device's as the temperature falls, so the input
+* overdrive rises when cold, which keeps M1 in triode at maximum V_CTL at ff_cold, and falls when hot,
+* where a smaller gds1 leaves more of gm1 to the cascode. About 0.3 V of overdrive at tt.
+xmpr vrfb vrfb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16
 xmnr vrfb vbl vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Replica half-OTA, 1/8 of M1 and M3 with the same fingers
-xmr1 sr vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.15 nf=13 ad=9.135 as=9.135 pd=67.06 ps=67.06
-xmr3 rr vcg sr vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-
-* Replica mirror, a flipped voltage follower that holds rr near the folding-node voltage
-* A plain nfet diode would put the replica cascode drain about 0.4 V above oxp, and the cascode
-* DIBL would then move the replica V_SD1 by about 20 mV, a large error at minimum V_CTL.
-* xmbr carries the replica current plus the 50 uA of xmpb, so the sinks get 8 x 50 uA extra.
-xmbr rr vbr vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xmcr vbr vc rr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmpb vbr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-
-* Follower compensation, 5 pF with about 4.5 pF of sink gates keeps the loop well damped
-xccr vbr vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* Fixed sink line, the same follower at 100 uA so xmbq sees the sink V_DS too
-xmbq rq vbq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmcq vbq vc rq vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpq vbq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmr1 sr vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=10.44 as=11.6 pd=76.6 ps=85.2
+xmr3 rr vcg sr vdd sky130_fd_pr__pfet_01v8 w=150 l=0.18 nf=15 ad=21.75 as=21.75 pd=154 ps=154
 
 * Follower gate line, 50 uA in a copy of the follower devices over about 6 kOhm
 * rr and rq then sit near 0.3 V, the designed folding-node voltage.
@@ -87,10 +74,8 @@ xr44 vu4 vcm vss sky130_fd_pr__res_high_po w=1.41 l=84.5
 * lower leg, one 20k unit
 xr45 vcm xu vss sky130_fd_pr__res_high_po w=1.41 l=84.5
 
-* Wire-load estimates, the bias lines to the OTA, the sinks and the LO buffer
+* Wire-load estimates, the bias lines to the OTA and the LO buffer
 cwvcg vcg vss 30f
-cwvbr vbr vss 20f
-cwvbq vbq vss 20f
 cwvrfb vrfb vss 15f
 cwvlob vlob vss 10f
 .ends bias

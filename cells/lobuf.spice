@@ -15,8 +15,9 @@ xrinn vlob gn vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 * The 10 kOhm in series with the gate filters it against the 1.2 pF tail gate, so LO kickback
 * stays off the shared vbn line.
 xrtail vbn vbt vss sky130_fd_pr__res_high_po w=0.35 l=9.5
-* 50 vbn units for 2.5 mA
-xmtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
+* 60 vbn units for 3 mA
+* At ff with low resistors 2.5 mA gave only 0.37 V p-p at the quad gates, and the quad lost about 1 dB.
+xmtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=60 ad=34.8 as=36 pd=257 ps=268
 
 * Pair
 * 1.5 quad switches wide, so the tail sits about 0.07 V above the folding node at the crossover

@@ -1,41 +1,37 @@
 * OTA transconductor
 
-.subckt ota vdd rfp rfn vrfb vcg oxp oxn
+.subckt ota vdd vss rfp rfn vrfb vcg oxp oxn
 
-* RF coupling, 8 pF, large against the input gate of the 468 um devices
-xcin1 rfp g1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xcin2 rfn g2 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* RF coupling, 8 pF, large against the input gate of the 576 um devices
+* Six 25.6 um MIM units each, top plate on the RF pin.
+xcin1 rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
+xcin2 rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
 
 * Gate bias from vrfb, about 19 kOhm for a corner near 1 MHz
-* The poly resistors of this cell sit over its nwell, so their body is vdd (the cell has no vss pin).
-xrb1 vrfb g1 vdd sky130_fd_pr__res_high_po w=1 l=56
-xrb2 vrfb g2 vdd sky130_fd_pr__res_high_po w=1 l=56
+xrb1 vrfb g1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
+xrb2 vrfb g2 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
 
-* Triode input pair, 104 fingers of 4.5 um, gm1 about 35 mS at V_SD = 0.24 V at tt
+* Triode input pair, 128 fingers of 4.5 um, gm1 about 41 mS at V_SD = 0.23 V at tt
 * The width sets gm1 at the hot corners, where the mobility is lowest, and the 0.3 V overdrive keeps
-* the current I = gm1 (V_ov - V_SD/2) near 6.4 mA per side.
-xm1 s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=468 l=0.15 nf=104 ad=67.86 as=69.17 pd=498.2 ps=507.7
-xm2 s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=468 l=0.15 nf=104 ad=67.86 as=69.17 pd=498.2 ps=507.7
+* the current I = gm1 (V_ov - V_SD/2) near 7.2 mA per side.
+xm1 s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=128 ad=83.5 as=84.8 pd=613 ps=624
+xm2 s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=128 ad=83.5 as=84.8 pd=613 ps=624
 
-* Cascodes, 10 um fingers at 2 to 9 uA/um for gm3 well above gds1
+* Cascodes, 120 fingers of 10 um at 2 to 9 uA/um for gm3 well above gds1
 * L = 0.18 cuts the DIBL to about 40% of L = 0.15 and still leaves vcg at 0.2 V at ss_cold.
-xm3 oxp c3 s1 vdd sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
-xm4 oxn c4 s2 vdd sky130_fd_pr__pfet_01v8 w=960 l=0.18 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
+* 96 fingers left 0.48 of gm1 at the fold at ff_hot, where the hvt gate bias gives the most overdrive
+* and so the most gds1. 120 fingers gained 0.7 dB there and 1 dB at ss_hot.
+xm3 oxp c3 s1 vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=120 ad=174 as=177.6 pd=1235 ps=1260
+xm4 oxn c4 s2 vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=120 ad=174 as=177.6 pd=1235 ps=1260
 
 * Cascode gate feed, about 250 Ohm
 * The replica cascode sits on vcg directly, so these gates must follow vcg as fast, or a V_CTL step
 * moves the quad current and kicks the IF common mode.
-xrc3 vcg c3 vdd sky130_fd_pr__res_high_po w=2 l=1
-xrc4 vcg c4 vdd sky130_fd_pr__res_high_po w=2 l=1
+xrc3 vcg c3 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=3.2
+xrc4 vcg c4 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=3.2
 
-* Cross-coupled regulation, 8 pF against about 2.2 pF at each cascode gate (coupling 0.78)
-xc5 s1 c4 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xc6 s2 c3 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-
-* Wire-load estimates
-cw1 s1 vdd 20f
-cw2 s2 vdd 20f
-cw3 oxp vdd 30f
-cw4 oxn vdd 30f
+* Cross-coupled regulation, 8 pF against about 2.8 pF at each cascode gate (coupling 0.74)
+xc5 s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
+xc6 s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
 
 .ends ota

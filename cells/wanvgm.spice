@@ -2,6 +2,8 @@
 .include bias.spice
 .include ota.spice
 .include lpk.spice
+.include repfollow.spice
+.include fixfollow.spice
 .include sink.spice
 .include quad.spice
 .include lobuf.spice
@@ -9,9 +11,11 @@
 .include cmfb.spice
 
 .subckt wanvgm vdd vss rfp rfn lop lon ifp ifn ctl hi iref
-xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbq vbr bias
-xota vdd rfp rfn vrfb vcg oxp oxn ota
-xsink oxp oxn vss vbq vbr sink
+xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xrepf vdd vss vbp vc rr vbr vbr repfollow
+xfixf vdd vss vbp vc vbq vbq fixfollow
+xota vdd vss rfp rfn vrfb vcg oxp oxn ota
+xsink fp fn vss vbq vbr sink
 xlpk oxp oxn fp fn vss lpk
 xquad fp fn lp ln ifp ifn vss quad
 xlobuf vdd vss lop lon vbn vlob lp ln lobuf

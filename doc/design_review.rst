@@ -4,7 +4,9 @@ Design review
 The plan was reviewed by reading, before any design work, and each fault found then is listed
 below with its fix and the bench that now covers it. The rows marked D were found while the first
 transistor-level cut was brought up, and the rows marked G come from a second reading of the plan
-and specification, about the model and the gain controller. Every bench named here is a deck in
+and specification, about the model and the gain controller. The rows marked V come from a review
+of the first circuit, in which its cells and benches were read and run, and the rows marked P from a
+reading of the plans for the drawn core and the model. Every bench named here is a deck in
 ``benches/`` run by ``signoff run signoff/wanvgm.toml``. The figures without a row of the
 specification are printed as stretch rows of the same configuration.
 
@@ -144,3 +146,63 @@ specification are printed as stretch rows of the same configuration.
        transistor gain from 0.2 to 2 GHz at both V_CTL extremes, and some table codes must be checked on
        the transistors.
      - Listed in ``signoff/pending`` as ``model``.
+   * - V1
+     - At 2 GHz, high mode, maximum V_CTL the gain was 11.1 dB at ss_hot and 11.5 dB at ff_hot while every
+       row at 1 GHz passed. The sinks' drain capacitance on the cascode drains and a small LO swing at the
+       fast corners cost the band edge.
+     - Serious
+     - The sinks moved to the quad side of the coil with shorter devices, the input pair went to 128
+       fingers and the LO buffer tail to 3 mA (design notes, band edge at the hot corners).
+     - Row ``gain_band`` (flat bench, lowest gain from 0.2 to 2 GHz, at least 12 dB, every corner) and
+       stretch row ``gain_1g_aim`` (13 dB at 1 GHz); ``make crossings`` at the four crossings.
+   * - V2
+     - About a fifth of the folding current was lost in the sinks' output conductance.
+     - Major
+     - Weighed against the sinks' drain capacitance: longer sinks raised the fold ratio by 0.02 but cost
+       3 dB at 2 GHz, so the sinks are shorter and sit on the quad side, where the quad's low input
+       resistance makes their conductance matter less.
+     - Stretch rows ``fold_ratio_max`` and ``fold_ratio_min`` (technique bench) at every corner.
+   * - V3
+     - The offset bench read its low-mode segment before it settled.
+     - Major
+     - V_CTL is stepped down and back up, each segment is held until it settles, and every reading
+       prints its drift over its last window.
+     - Row ``offset_drift`` (30 samples at tt, ss_hot and ss_cold).
+   * - V4
+     - No bench showed the stability of the two flipped voltage followers of the sink lines.
+     - Major
+     - Each follower is its own cell (``repfollow``, ``fixfollow``) whose gate line leaves and re-enters
+       the top cell, so the core netlist can break it with Tian's probe.
+     - Rows ``follower_rep_pm`` and ``follower_fix_pm`` (follower bench, both V_CTL extremes, every
+       corner); stretch rows ``follower_rep_step`` and ``follower_fix_step`` (followstep bench, current
+       steps into the gate lines).
+   * - V5
+     - The input device left triode at maximum V_CTL when cold (triode margin -0.10 V at ff_cold), and the
+       IIP3 was -1.8 dBm at the crossing ss, -40 C, 1.62 V with low passives.
+     - Major
+     - The input-pair gate bias is an hvt diode, whose threshold moves more with temperature than the
+       input device's, so the overdrive rises as the temperature falls. The sinks' headroom at the cold
+       corners was checked for the larger OTA current.
+     - iip3 bench and stretch row ``triode_margin`` at every corner; ``make crossings``.
+   * - V6
+     - The sinks' place on the cascode drains was written down only in a diagram.
+     - Minor
+     - The design notes record where the sinks sit and why (they have since moved to the quad side).
+     - None needed beyond the note.
+   * - V7
+     - ``benches/core.spice`` repeats the top cell's instances and could drift from it.
+     - Major
+     - A pytest test compares the two after mapping back the named probe splits.
+     - ``tests/test_core_netlist.py``.
+   * - P1
+     - With the OTA extracted, the technique bench's device reads inside the OTA fail and its rows are void.
+     - Serious
+     - The OTA's probed nets (g1, g2, s1, s2) are labelled on metal, currents come from the bench's ammeters,
+       and gm1 and V_DSsat come from a probe device in the deck held at M1's voltages.
+     - Rows ``ota_ratio``, ``quad_shift`` and ``cm_shift`` with the extracted core.
+   * - P2
+     - Lowering the top of the V_CTL range to keep the input device in triode would cost the hot corners
+       about 3 dB of gain.
+     - Serious
+     - The range stays 0.02 to 0.32 V at every corner. The overdrive tracks temperature instead (V5).
+     - gain, iip3 and technique benches at every corner.

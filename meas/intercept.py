@@ -14,20 +14,30 @@ def iip3_dbm(levels):
     whose IM3 slope is nearest 3 is used, and the intercept is P_in + (P_tone - P_im3) / 2 at its lower
     level. A low level can sit on the simulator's floor and a high one can compress, so two levels or
     more are needed and at least one pair must pass.
+
+    Where the third-order terms cancel, IM3 rises faster than 3 dB per dB between every pair whose
+    tones are uncompressed, and no pair passes. The cubic asymptote then lies above each level's own
+    extrapolation, so the lowest of those over the uncompressed levels is returned as a lower bound,
+    with the steepest slope seen. A pair below 2.5 dB per dB (a floor) still fails.
     """
     if len(levels) < 2:
         raise MeasureError("the intercept needs two input levels or more")
     ordered = sorted(levels)
-    passed, seen = [], []
+    passed, steep, seen = [], [], []
     for (low_in, low_tone, low_im3), (high_in, high_tone, high_im3) in zip(ordered, ordered[1:]):
         step = high_in - low_in
         if step < 1:
             raise MeasureError(f"input levels {low_in} and {high_in} dBm are too close for a slope")
         im3_slope, tone_slope = (high_im3 - low_im3) / step, (high_tone - low_tone) / step
         seen.append(f"{low_in:g} to {high_in:g} dBm: IM3 {im3_slope:.2f}, tones {tone_slope:.2f} dB/dB")
-        if IM3_SLOPE[0] <= im3_slope <= IM3_SLOPE[1] and TONE_SLOPE[0] <= tone_slope <= TONE_SLOPE[1]:
+        if not TONE_SLOPE[0] <= tone_slope <= TONE_SLOPE[1]:
+            continue
+        if IM3_SLOPE[0] <= im3_slope <= IM3_SLOPE[1]:
             passed.append((abs(im3_slope - 3), low_in + (low_tone - low_im3) / 2, im3_slope))
-    if not passed:
-        raise MeasureError("no pair of levels is in the cubic region (" + "; ".join(seen) + ")")
-    _, intercept, slope = min(passed)
-    return intercept, slope
+        steep.append((im3_slope, [low_in + (low_tone - low_im3) / 2, high_in + (high_tone - high_im3) / 2]))
+    if passed:
+        _, intercept, slope = min(passed)
+        return intercept, slope
+    if steep and all(slope > IM3_SLOPE[1] for slope, _ in steep):
+        return min(min(bounds) for _, bounds in steep), max(slope for slope, _ in steep)
+    raise MeasureError("no pair of levels is in the cubic region (" + "; ".join(seen) + ")")

@@ -88,17 +88,24 @@ def gain(run):
 FLAT_POINTS_GHZ = (0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 1.7, 2.0)
 
 
+def band_minimum(gains):
+    """Lowest gain over the RF band, from gains in dB by RF frequency in GHz that hold every flatness point."""
+    if missing := [point for point in FLAT_POINTS_GHZ if not any(abs(point - have) < 1e-9 for have in gains)]:
+        raise MeasureError(f"no flatness run at {missing} GHz")
+    low, high = FLAT_POINTS_GHZ[0] - 1e-9, FLAT_POINTS_GHZ[-1] + 1e-9
+    return worst({f"{point:g} GHz": value for point, value in gains.items() if low <= point <= high})[1]
+
+
 def flat(run):
     gains = {}
     for path in sorted(glob.glob(str(run / "flat_*.txt"))):
         gigahertz = float(Path(path).stem.split("_", 1)[1]) / 1e9
         gains[gigahertz] = gain_of(path, Path(path).with_suffix(".stim"))[0]
-    if missing := [point for point in FLAT_POINTS_GHZ if not any(abs(point - have) < 1e-9 for have in gains)]:
-        raise MeasureError(f"no flatness run at {missing} GHz")
+    lowest = band_minimum(gains)
     reference = next(value for point, value in gains.items() if abs(point - 0.5) < 1e-9)
     deviations = {f"{point:g} GHz": value - reference for point, value in gains.items()}
     name, worst_deviation = worst({key: abs(value) for key, value in deviations.items()}, key=max)
-    figures = {"dev_db": worst_deviation, "g_500mhz_db": reference}
+    figures = {"dev_db": worst_deviation, "g_500mhz_db": reference, "band_min_db": lowest}
     figures |= {f"g_{round(point * 1000)}mhz_db": value for point, value in gains.items()}
 
     # time the quad gate edges at the highest LO, over the second half of the run
@@ -125,21 +132,24 @@ def two_tone(path, stim):
     if_diff, rf_diff = wave["v(ifp)"] - wave["v(ifn)"], wave["v(rfp)"] - wave["v(rfn)"]
     levels = {}
     for name, (rf, intermediate) in products.items():
-        levels[name] = (abs(rectangle(time, if_diff, intermediate, stop, window)), abs(rectangle(time, rf_diff, rf, stop, window)))
+        levels[name] = (abs(spectral(time, if_diff, intermediate, stop, window)), abs(spectral(time, rf_diff, rf, stop, window)))
     pin = dbm(min(levels["tone1"][1], levels["tone2"][1]))
     out_tone = dbm(min(levels["tone1"][0], levels["tone2"][0]))
     out_im3 = dbm(max(levels["im3_low"][0], levels["im3_high"][0]))
     return pin, out_tone, out_im3
 
 
-def rectangle(time, value, frequency, stop, span):
-    """Complex peak amplitude over a span that holds whole periods of every product of the two-tone run."""
-    count = int(span * 64 * 2.2e9)
-    grid = stop - span + (np.arange(count) + 0.5) * span / count
+def spectral(time, value, frequency, stop, span):
+    """Complex peak amplitude over a span that holds whole periods of every product of the two-tone run.
+
+    The Hann window of tone() keeps the run's slow settling out of the IM3 bins. A plain rectangle let
+    it through at about 56 dB below the tones, which bent the IM3 slope of the lowest levels towards 1.
+    """
     cycles = frequency * span
     if abs(cycles - round(cycles)) > 1e-6:
         raise MeasureError(f"{frequency:.6g} Hz has no whole number of periods in {span:.3g} s")
-    return 2 * np.mean(np.interp(grid, time, value) * np.exp(-2j * math.pi * frequency * grid))
+    # a grid near 140 GS/s, so the LO harmonics do not fold onto the products
+    return tone(time, value, frequency, stop, round(cycles), math.ceil(64 * 2.2e9 / frequency))
 
 
 def iip3(run):
@@ -166,15 +176,42 @@ def iip3(run):
     return figures
 
 
+OFFSET_READINGS = ("max", "min", "back", "low")
+OFFSET_PERIODS = 8
+
+
 def offset(run):
     wave, stim = read_table(run / "offset.txt"), stimulus(run / "offset.stim")
-    time, step, f_lo = wave["time"], stim["step"], stim["f_lo"]
+    time, f_lo = wave["time"], stim["f_lo"]
     difference = 1e3 * (wave["v(ifp)"] - wave["v(ifn)"])
     common = (wave["v(ifp)"] + wave["v(ifn)"]) / 2
-    high_max, high_min, low_max = (average(time, difference, stop, 8, f_lo) for stop in (step, 2 * step, 3 * step))
-    cm_max, cm_min = (average(time, common, stop, 8, f_lo) for stop in (step, 2 * step))
-    return {"vos_max_mv": high_max, "vos_min_mv": high_min, "dvos_mv": high_min - high_max,
-            "vos_low_mv": low_max, "dvos_mode_mv": low_max - high_max, "dcm_mv": 1e3 * (cm_min - cm_max)}
+
+    # check that each segment holds two windows
+    span = OFFSET_PERIODS / f_lo
+    start, ends = time[0], {}
+    for name in OFFSET_READINGS:
+        if f"end_{name}" not in stim:
+            raise MeasureError(f"offset.stim gives no end_{name}")
+        ends[name] = stim[f"end_{name}"]
+        if ends[name] - start < 2 * span - 1e-15:
+            raise MeasureError(f"the {name} segment from {start:.6g} to {ends[name]:.6g} s holds fewer than two windows")
+        start = ends[name]
+
+    # read each segment's last window and its change from the window before
+    readings, drifts = {}, {}
+    for name, stop in ends.items():
+        readings[name] = average(time, difference, stop, OFFSET_PERIODS, f_lo)
+        drifts[name] = readings[name] - average(time, difference, stop - span, OFFSET_PERIODS, f_lo)
+    cm_max, cm_min = (average(time, common, ends[name], OFFSET_PERIODS, f_lo) for name in ("max", "min"))
+    largest = worst({name: abs(value) for name, value in drifts.items()}, key=max)[0]
+
+    figures = {"vos_max_mv": readings["max"], "vos_min_mv": readings["min"], "dvos_mv": readings["min"] - readings["max"],
+               "vos_back_mv": readings["back"], "dvos_back_mv": readings["back"] - readings["max"],
+               "vos_low_mv": readings["low"], "dvos_mode_mv": readings["low"] - readings["max"],
+               "dcm_mv": 1e3 * (cm_min - cm_max)}
+    figures |= {f"drift_{name}_mv": value for name, value in drifts.items()}
+    figures["drift_mv"] = drifts[largest]
+    return figures
 
 
 def power(run):
@@ -208,14 +245,20 @@ def startup(run):
     return {"settle_ns": 1e9 * (last - start), "if_cm_v": float(common[tail].mean()), "idd_ma": 1e3 * float(current[tail].mean())}
 
 
-def cmfb(run):
+def loop_cases(run, prefix, node, probe):
+    """Phase margin and low-frequency loop gain in dB of each Tian probe case PREFIX_CASE_v/i.txt."""
     margins, gains = {}, {}
-    for path in sorted(glob.glob(str(run / "cmfb_*_v.txt"))):
-        case = Path(path).name[len("cmfb_"):-len("_v.txt")]
+    for path in sorted(glob.glob(str(run / f"{prefix}_*_v.txt"))):
+        case = Path(path).name[len(prefix) + 1:-len("_v.txt")]
         voltage, current = read_complex(path), read_complex(path.replace("_v.txt", "_i.txt"))
-        loop = tian((voltage["v(vlg_drive)"], voltage["i(vprobe)"]), (current["v(vlg_drive)"], current["i(vprobe)"]))
+        loop = tian((voltage[node], voltage[probe]), (current[node], current[probe]))
         margins[case] = phase_margin(voltage["frequency"], loop)[0]
         gains[case] = db(abs(loop[0]))
+    return margins, gains
+
+
+def cmfb(run):
+    margins, gains = loop_cases(run, "cmfb", "v(vlg_drive)", "i(vprobe)")
     if len(margins) != 12:
         raise MeasureError(f"found {len(margins)} loop cases, not 12 (two modes, two V_CTL extremes, three LO states)")
     figures = {"pm_deg": worst(margins)[1], "loop_gain_db": worst(gains)[1]}
@@ -225,28 +268,56 @@ def cmfb(run):
     return figures
 
 
-def cmstep(run):
-    """Damping of the common-mode loop from its recovery after a current step.
+def follower(run):
+    figures = {}
+    for line, name in (("br", "rep"), ("bq", "fix")):
+        margins, gains = loop_cases(run, f"follower_{line}", f"v(v{line}_drive)", f"i(v{line}probe)")
+        if len(margins) != 2:
+            raise MeasureError(f"found {len(margins)} cases of the {name} follower, not 2 (both V_CTL extremes)")
+        figures[f"pm_{name}_deg"] = worst(margins)[1]
+        figures[f"loop_gain_{name}_db"] = worst(gains)[1]
+    return figures
 
-    The loop pulls the common mode back after the first dip. A recovery that rings past its final value
+
+def recovery(after, least):
+    """Dip, overshoot and phase margin of a loop that pulls a value back after a step.
+
+    The loop pulls the value back after the first dip. A recovery that rings past its final value
     does so by exp(-pi zeta / sqrt(1 - zeta^2)) of the dip, as a second-order step overshoots, which gives
     the damping and then the phase margin. A recovery with no swing past the final value reads as zeta = 1.
     """
-    wave, stim = read_table(run / "cmstep.txt"), stimulus(run / "cmstep.stim")
-    time, period, step = wave["time"], 1 / stim["f_lo"], stim["step"]
-    ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, step - 10 * period)
-    after = common[ends > step]
     if after.size < 10:
         raise MeasureError("the run ends too soon after the step")
     error = after - after[-3:].mean()
     first = int(np.argmax(np.abs(error)))
     dip = error[first]
-    if abs(dip) < 1e-3:
-        raise MeasureError(f"the common-mode dip of {1e3 * abs(dip):.3g} mV is too small to read")
+    if abs(dip) < least:
+        raise MeasureError(f"the dip of {1e3 * abs(dip):.3g} mV is too small to read")
     overshoot = max(0.0, float(np.max(-np.sign(dip) * error[first:]))) / abs(dip)
     damping = 1.0 if overshoot <= 0 else min(1.0, -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2))
     margin = math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
-    return {"dip_mv": 1e3 * abs(dip), "overshoot_pct": 100 * overshoot, "pm_step_deg": margin}
+    return abs(dip), overshoot, margin
+
+
+def cmstep(run):
+    """Damping of the common-mode loop from its recovery after a current step, LO running."""
+    wave, stim = read_table(run / "cmstep.txt"), stimulus(run / "cmstep.stim")
+    time, period, step = wave["time"], 1 / stim["f_lo"], stim["step"]
+    ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, step - 10 * period)
+    dip, overshoot, margin = recovery(common[ends > step], 1e-3)
+    return {"dip_mv": 1e3 * dip, "overshoot_pct": 100 * overshoot, "pm_step_deg": margin}
+
+
+def followstep(run):
+    """Damping of each follower loop from its recovery after a current step into its gate line."""
+    wave, stim = read_table(run / "followstep.txt"), stimulus(run / "followstep.stim")
+    figures = {}
+    for line, name in (("br", "rep"), ("bq", "fix")):
+        start, stop = stim[f"step_{line}"], stim[f"stop_{line}"]
+        grid = np.linspace(start, stop, 2001)
+        dip, overshoot, margin = recovery(np.interp(grid, wave["time"], wave[f"v(v{line}_load)"])[1:], 0.5e-3)
+        figures |= {f"dip_{name}_mv": 1e3 * dip, f"overshoot_{name}_pct": 100 * overshoot, f"pm_step_{name}_deg": margin}
+    return figures
 
 
 def noise(run):
@@ -284,8 +355,25 @@ def rfpath(run):
             "rf_gm_ms": 1e3 * float(reference)}
 
 
+# The IF current into the holding sources carries every LO harmonic unfiltered, so its Fourier grid
+# must be far finer than the 64 points per IF period that the filtered IF voltages need.
+QUAD_POINTS = 1024
+
+
+def quad_conv(run):
+    """Differential IF current at f_if over the differential RF current at f_rf, as a share of 2/pi."""
+    wave, stim = read_table(run / "quad_conv.txt"), stimulus(run / "quad_conv.stim")
+    time, stop = wave["time"], wave["time"][-1]
+    rf_periods = math.floor((stop - RF_START) * stim["f_rf"] + 1e-6)
+    if_phasor = tone(time, wave["i(vifp)"] - wave["i(vifn)"], stim["f_if"], stop, IF_PERIODS, QUAD_POINTS)
+    rf_phasor = tone(time, wave["i(vrfp)"] - wave["i(vrfn)"], stim["f_rf"], stop, rf_periods)
+    if not abs(rf_phasor) > 0:
+        raise MeasureError("no RF current reaches the folding nodes")
+    return {"eta": float(abs(if_phasor) / (2 / math.pi * abs(rf_phasor)))}
+
+
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep")}
 
 
 def main(argv):

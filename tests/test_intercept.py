@@ -47,3 +47,17 @@ def test_missing_levels_fail():
         iip3_dbm([(-22, -8, -50)])
     with pytest.raises(MeasureError):
         iip3_dbm([(-22, -8, -50), (-21.5, -7.5, -48.5)])
+
+
+def test_cancelled_third_order_gives_the_lowest_extrapolation():
+    # IM3 rises 4.5 and 4 dB per dB, so the lowest level-by-level intercept bounds the asymptote
+    levels = [(-32, -14, -86), (-27, -9, -63.5), (-22, -4, -43.5)]
+    intercept, slope = iip3_dbm(levels)
+    assert intercept == pytest.approx(-22 + (-4 + 43.5) / 2, abs=1e-9)
+    assert slope == pytest.approx(4.5, abs=1e-9)
+    assert iip3_dbm(levels[::-1])[0] == pytest.approx(intercept, abs=1e-9)
+
+
+def test_floor_below_a_steep_pair_still_fails():
+    with pytest.raises(MeasureError):
+        iip3_dbm([(-32, -14, -70), (-27, -9, -66), (-22, -4, -46)])

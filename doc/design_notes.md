@@ -1,7 +1,7 @@
 # Design notes
 
-Each entry is a failure met while the first transistor-level cut was brought up, with its cause and
-its fix. Figures come from schematic ngspice runs through `signoff sim`, named with their bench and
+Each entry is a failure met while the transistor-level circuit was brought up and given margin, with
+its cause and its fix. Figures come from schematic ngspice runs through `signoff sim`, named with their bench and
 corner.
 
 ## Quad gate swing of 0.4 V p-p lost gain
@@ -97,3 +97,64 @@ edge of saturation at tt and cut the IIP3 margin at the cold corners, so the ran
 0.32 V. In held-LO runs the quad's input resistance (about 90 Ohm with the IF load behind it) and
 the sinks' output conductance (2.5 mS per side) take about a quarter of the folding current, which
 is where the next gain is to be found.
+
+## Band edge at the hot corners
+
+At 2 GHz, high mode, maximum V_CTL the gain was 11.1 dB at ss_hot (flat bench, schematic), although
+1 GHz passed with 13.1 dB. The sinks then hung on the cascode drains (oxp, oxn), where their 1010 um of
+drain per side sat on the cascode side of the coil, and at the fast corners the LO buffer gave only
+0.37 V p-p at the quad gates. Single changes, each run with `signoff sim signoff/wanvgm.toml flat
+--corner ss_hot` on the schematic, gave the lowest gain over the band below.
+
+| change | 1 GHz | 2 GHz |
+|---|---|---|
+| first circuit | 13.12 dB | 11.08 dB |
+| sinks at L = 1 um, same W/L | 12.03 dB | 7.87 dB |
+| sinks at L = 0.35 um, same W/L | 13.03 dB | 11.75 dB |
+| sinks on the quad side of the coil | 12.94 dB | 11.91 dB |
+| coil 5 nH instead of 4 nH | 13.36 dB | 11.21 dB |
+| short sinks on the quad side | 13.03 dB | 12.49 dB |
+| short sinks on the quad side, input pair 128 fingers | 13.60 dB | 13.17 dB |
+| the same, LO buffer tail 3 mA | 13.69 dB | 13.31 dB |
+
+The longer sinks show that the sinks' drain capacitance, not their conductance, was the loss: the fold
+ratio rose only from 0.68 to 0.70 (technique bench, ss_hot). The last line was kept. At the crossing
+ff, 85 C, 1.62 V (`signoff sim sweeps/crossings.toml flat --corner ff_hot_low`) the 3 mA tail raised the
+gate swing from 0.37 to 0.44 V p-p and the 2 GHz gain from 11.8 to 12.6 dB. The sinks now sit on the
+quad side (fp, fn) as the plan first drew them, so the coil carries the OTA current as well, about 40 mV
+of DC drop in its series resistance. Power at tt rose from 39.4 to 45.5 mW (power bench).
+
+## Input device at the triode edge when cold, fixed
+
+The fixed-current gate-bias diode gave an overdrive that fell with temperature, so at maximum V_CTL the
+input device reached saturation at ff_cold (triode margin -0.09 V with the wider pair, technique bench)
+and the IIP3 fit found no cubic region there. Three gate biases were tried after the threshold-plus-resistor
+bias of the first circuit, each run with the technique bench at tt, ff_cold and ss_hot on the schematic.
+
+| gate bias | OTA current at tt | triode margin tt / ff_cold / ss_hot |
+|---|---|---|
+| pfet diode, L = 0.15 um, 4.5 um, 120 uA (before) | 15.2 mA | +0.03 / -0.09 / +0.11 V |
+| pfet diode, L = 0.5 um | 34.8 mA | +0.41 / +0.31 / +0.46 V |
+| hvt pfet diode, 4.5 um | 23.5 mA | +0.17 / +0.18 / +0.25 V |
+| hvt pfet diode, 13.5 um | 14.5 mA | +0.02 / +0.01 / +0.09 V |
+
+The hvt threshold moves more with temperature than the input device's, so the margin no longer
+falls from tt to ff_cold, and the OTA draws 20.9 mA at ff_cold against 14.5 mA at tt. The 13.5 um hvt
+diode was kept. It gave an IIP3 of +1.5 dBm at ff_cold and +0.3 dBm at ss_cold (iip3 bench), where the
+plain diode found no cubic region at ff_cold, and it lowered the power at tt to 43.9 mW. The sinks
+keep at least 0.18 V above their V_DSsat at tt, ss_cold and ff_cold (a headroom deck run once with
+`--schematic`, reading the devices' vdsat).
+
+## Follower loops without a probe point
+
+The replica mirror and the fixed sink line are flipped voltage followers inside the bias cell, which
+signoff replaces whole, so no bench could break their loops. Each follower is now a cell of its own
+(repfollow, fixfollow) whose gate line leaves and re-enters the top cell, and benches/core.spice splits
+it so the follower bench can insert Tian's probe. The margins are 85 to 89 deg at tt, ff_cold and
+ss_hot (follower bench), and a 10 uA step into each gate line overshoots by less than 6%.
+
+## Where the sinks sit
+
+The first circuit put the sinks on the cascode drains, not on the quad side of the coil where the plan
+drew them, so the coil carried only the quad current and resonated with the cascode-side node. That
+placement is what cost the band edge (see above), so the sinks are back on the quad side.
