@@ -118,14 +118,15 @@ specification are printed as stretch rows of the same configuration.
        and falls with temperature. A threshold-plus-resistor bias was tried and gave less overdrive
        everywhere without closing the spread.
      - Major
-     - Still open. The gain, span and IIP3 rows are met at ff_cold, where the IIP3 fit uses the two lowest
-       levels.
+     - Taken up as V5. The hvt gate bias flattened the spread over temperature, and the margin now sits
+       near zero at tt and the cold corners. Still open.
      - technique bench ``triode_margin`` at every corner; listed in ``signoff/pending`` as ``triode_edge``.
    * - D9
      - At the crossing ff, 85 C, 1.62 V the conversion gain at 1 GHz is 11.7 dB.
      - Serious
      - Still open. A wider V_CTL range reached 12.3 dB but broke the triode margin at tt, so it was not
-       kept.
+       kept. The V1 changes reached 13.0 dB on the schematic, and the hvt gate bias of V5 then took it to
+       11.0 dB on the extracted core, because its overdrive is largest at the fast corners.
      - ``make crossings`` (sweeps/crossings.toml), recorded in the design notes; listed in
        ``signoff/pending`` as ``crossing_gain``.
    * - G1
@@ -154,7 +155,9 @@ specification are printed as stretch rows of the same configuration.
      - The sinks moved to the quad side of the coil with shorter devices, the input pair went to 128
        fingers and the LO buffer tail to 3 mA (design notes, band edge at the hot corners).
      - Row ``gain_band`` (flat bench, lowest gain from 0.2 to 2 GHz, at least 12 dB, every corner) and
-       stretch row ``gain_1g_aim`` (13 dB at 1 GHz); ``make crossings`` at the four crossings.
+       stretch row ``gain_1g_aim`` (13 dB at 1 GHz); ``make crossings`` at the four crossings. The aim
+       and the crossing ff, 85 C, 1.62 V are listed in ``signoff/pending`` as ``gain_aim`` and
+       ``crossing_gain``.
    * - V2
      - About a fifth of the folding current was lost in the sinks' output conductance.
      - Major
@@ -181,9 +184,12 @@ specification are printed as stretch rows of the same configuration.
        IIP3 was -1.8 dBm at the crossing ss, -40 C, 1.62 V with low passives.
      - Major
      - The input-pair gate bias is an hvt diode, whose threshold moves more with temperature than the
-       input device's, so the overdrive rises as the temperature falls. The sinks' headroom at the cold
-       corners was checked for the larger OTA current.
-     - iip3 bench and stretch row ``triode_margin`` at every corner; ``make crossings``.
+       input device's, so the overdrive rises as the temperature falls, and the IIP3 is met at every
+       corner. The sinks' headroom at the cold corners was checked for the larger OTA current. The
+       wider cascodes of V1 brought the cold margin back to about zero, and more diode current cost
+       the gain at ff_hot, so the triode edge is still open after three recorded attempts.
+     - iip3 bench and stretch row ``triode_margin`` at every corner; ``make crossings``; listed in
+       ``signoff/pending`` as ``triode_edge`` and ``iip3_aim``.
    * - V6
      - The sinks' place on the cascode drains was written down only in a diagram.
      - Minor

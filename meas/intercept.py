@@ -15,10 +15,11 @@ def iip3_dbm(levels):
     level. A low level can sit on the simulator's floor and a high one can compress, so two levels or
     more are needed and at least one pair must pass.
 
-    Where the third-order terms cancel, IM3 rises faster than 3 dB per dB between every pair whose
-    tones are uncompressed, and no pair passes. The cubic asymptote then lies above each level's own
-    extrapolation, so the lowest of those over the uncompressed levels is returned as a lower bound,
-    with the steepest slope seen. A pair below 2.5 dB per dB (a floor) still fails.
+    Where the third-order terms cancel, IM3 rises faster than 3 dB per dB, and no pair passes. The
+    cubic asymptote then lies above each level's own extrapolation, and a level on the floor reads
+    too much IM3 and so extrapolates lower still. With one such steep pair or more among the pairs
+    whose tones are uncompressed, the lowest extrapolation over their levels is returned as a lower
+    bound, with the steepest slope seen. Without a steep pair the fit fails.
     """
     if len(levels) < 2:
         raise MeasureError("the intercept needs two input levels or more")
@@ -38,6 +39,6 @@ def iip3_dbm(levels):
     if passed:
         _, intercept, slope = min(passed)
         return intercept, slope
-    if steep and all(slope > IM3_SLOPE[1] for slope, _ in steep):
+    if any(slope > IM3_SLOPE[1] for slope, _ in steep):
         return min(min(bounds) for _, bounds in steep), max(slope for slope, _ in steep)
     raise MeasureError("no pair of levels is in the cubic region (" + "; ".join(seen) + ")")

@@ -58,6 +58,13 @@ def test_cancelled_third_order_gives_the_lowest_extrapolation():
     assert iip3_dbm(levels[::-1])[0] == pytest.approx(intercept, abs=1e-9)
 
 
-def test_floor_below_a_steep_pair_still_fails():
+def test_floor_beside_a_steep_pair_counts_in_the_bound():
+    # the floor level reads too much IM3, so its extrapolation is the lowest and bounds the intercept
+    levels = [(-32, -14, -70), (-27, -9, -71), (-22, -4, -50)]
+    assert iip3_dbm(levels)[0] == pytest.approx(-32 + (-14 + 70) / 2, abs=1e-9)
+    assert iip3_dbm(levels[::-1])[0] == pytest.approx(-4.0, abs=1e-9)
+
+
+def test_floor_alone_still_fails():
     with pytest.raises(MeasureError):
-        iip3_dbm([(-32, -14, -70), (-27, -9, -66), (-22, -4, -46)])
+        iip3_dbm([(-32, -14, -70), (-27, -9, -69), (-22, -4, -66)])

@@ -124,7 +124,7 @@ gate swing from 0.37 to 0.44 V p-p and the 2 GHz gain from 11.8 to 12.6 dB. The 
 quad side (fp, fn) as the plan first drew them, so the coil carries the OTA current as well, about 40 mV
 of DC drop in its series resistance. Power at tt rose from 39.4 to 45.5 mW (power bench).
 
-## Input device at the triode edge when cold, fixed
+## Gate bias that tracks temperature
 
 The fixed-current gate-bias diode gave an overdrive that fell with temperature, so at maximum V_CTL the
 input device reached saturation at ff_cold (triode margin -0.09 V with the wider pair, technique bench)
@@ -141,7 +141,11 @@ bias of the first circuit, each run with the technique bench at tt, ff_cold and 
 The hvt threshold moves more with temperature than the input device's, so the margin no longer
 falls from tt to ff_cold, and the OTA draws 20.9 mA at ff_cold against 14.5 mA at tt. The 13.5 um hvt
 diode was kept. It gave an IIP3 of +1.5 dBm at ff_cold and +0.3 dBm at ss_cold (iip3 bench), where the
-plain diode found no cubic region at ff_cold, and it lowered the power at tt to 43.9 mW. The sinks
+plain diode found no cubic region at ff_cold, and it lowered the power at tt to 43.9 mW. The wider
+cascodes that came later (see Gain at ff_hot with the hvt gate bias) raised V_SD by about 10 mV, so the margin is
+back near zero when cold (-0.018 V at ss_cold, 0.000 V at ff_cold, technique bench, extracted core).
+More hvt diode current, 12% and 25%, moved the edge away only by cutting the gain at ff_hot to 12.2
+and 11.7 dB (gain bench), so the edge stays listed in `signoff/pending` as triode_edge. The sinks
 keep at least 0.18 V above their V_DSsat at tt, ss_cold and ff_cold (a headroom deck run once with
 `--schematic`, reading the devices' vdsat).
 
@@ -158,3 +162,59 @@ ss_hot (follower bench), and a 10 uA step into each gate line overshoots by less
 The first circuit put the sinks on the cascode drains, not on the quad side of the coil where the plan
 drew them, so the coil carried only the quad current and resonated with the cascode-side node. That
 placement is what cost the band edge (see above), so the sinks are back on the quad side.
+
+## Gain at ff_hot with the hvt gate bias
+
+The hvt gate bias gives its largest overdrive at the fast corners, where the hvt threshold sits
+further above the input device's. At ff_hot the triode device's own conductance then took more of
+gm1, the fold ratio fell from 0.59 to 0.48 (technique bench, schematic) and the gain at 1 GHz fell to
+11.9 dB on the extracted core (gain bench). Widening the cascodes from 96 to 120 fingers raised gm3
+against gds1 and gave 12.6 dB there (12.9 dB on the schematic against 12.2 dB). A larger cross-coupling
+capacitor (10 pF instead of 8 pF) gained nothing, and a 3.5 mA LO tail gained 0.3 dB, so neither was
+kept. The replica cascode follows at 15 fingers, an eighth of 120.
+
+## Bias resistor cut off when the pair widened
+
+With 128 input fingers the OTA no longer matched its schematic (`signoff extract signoff/wanvgm_core.toml
+ota`): the far end of each gate bias resistor was left unconnected. The script placed the resistor
+at a fixed offset from the centre, and its end pad met the gate spine only while the rows were 104
+fingers long. The resistor is now placed from the spine's position, so its end pad lies under the
+spine's via for any row length.
+
+## Extracted core ten times slower
+
+Magic extracts one device a finger, 512 in the OTA, and the flat bench at ss_hot took 6 min 15 s on
+that netlist against 37 s on the schematic. `layout/merge_fingers.py` merges fingers that share
+their gate, body and channel nets into one device of nf fingers, with the summed width and junction
+areas, and keeps every wiring capacitor. signoff checks that the merged netlist matches the
+schematic before it simulates it. The merged netlist ran the same bench in 38 s and read 13.68 and
+13.05 dB at 1 and 2 GHz against 13.73 and 13.25 dB from the per-finger netlist (flat bench, ss_hot,
+with 96 cascode fingers), so it is slightly pessimistic at the band edge.
+
+## IIP3 fit bent by settling
+
+At the cold corners the IM3 of the lowest input level read about 56 dB below the tones and rose only
+1.3 dB per dB to the next level, so no pair of levels passed as cubic (iip3 bench, ss_cold, extracted
+core). The two-tone phasors used a plain rectangle over 200 ns, which let the run's slow settling
+into the IM3 bins. The two-tone readings now use the Hann window of the IF measurement, whose leakage
+two bins away is nil for whole periods. At ss_cold the slopes became 3.1 and 3.3 dB per dB and the
+intercept -1.45 dBm.
+
+At ff_cold the Hann readings then showed IM3 rising 4.2 to 4.4 dB per dB between every pair of levels,
+a cancellation of the third-order terms of the triode input and the cascode. No pair is cubic there,
+and the intercept extrapolated from each level is 7.1, 3.7 and 0.5 dBm at -32, -27 and -22 dBm per
+tone. Where IM3 rises faster than cubic between every uncompressed pair, the cubic asymptote lies
+above each of these, so the fit now returns the lowest of them as a lower bound and prints the
+steepest slope seen. A floor below 2.5 dB per dB still fails the fit. The level of -17 dBm was
+dropped, because it lies only about 5 dB below the 1 dB point, where compression already bends the
+tones.
+
+## Offset readings before they settled
+
+The offset bench read its low-mode segment 50 ns after the step, while the offset still moved by
+0.3 mV in the last 10 ns at tt and 0.8 mV at ss_cold. The bench now steps V_CTL down and back up before
+the change of mode. Runs with long holds and the waveforms written out (15 mismatch samples at tt and
+ss_cold, 8 at ss_hot, schematic) set the holds to 60, 110, 230 and 150 ns. The step back to maximum
+V_CTL is the slow one, 200 to 270 ns, because only the 20 uA V_CTL diode pulls vcg down. With these
+holds the largest drift between the last two windows was 0.033 mV over 90 samples, against the
+offset_drift row's 0.1 mV.
