@@ -18,7 +18,7 @@ test: deps
 	python3 -m pytest -q tests
 
 # one bench at one corner, for example make sim BENCH=gain CORNER=ss_cold
-sim: deps
+sim: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 mix:
@@ -57,6 +57,7 @@ pictures: layout
 
 # README curves from the last sign-off run
 plots:
+	python3 -m pip install -q matplotlib
 	python3 doc/plots.py
 
 # the shortest bench of each block at the crossings of the specification's ranges (outside CI)

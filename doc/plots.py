@@ -2,7 +2,7 @@
 
 Run from the project root after `make signoff`:
     python3 doc/plots.py [build/signoff/wanvgm]
-It writes doc/gain_vs_frequency.png and doc/if_output.png, both from the schematic runs.
+It writes doc/gain_vs_frequency.png and doc/if_output.png, both from runs with the OTA and quad extracted.
 """
 
 import sys
@@ -33,7 +33,7 @@ def gain_curves(run, out):
     axes.axhline(12, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("RF frequency (GHz)")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("High mode, maximum V_CTL, IF 110 MHz (schematic, flat bench)", fontsize=8)
+    axes.set_title("High mode, maximum V_CTL, IF 110 MHz (extracted OTA and quad, flat bench)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=3)
     figure.tight_layout()
@@ -49,7 +49,7 @@ def if_output(run, out):
     axes.plot(time, 1e3 * (wave["v(rfp)"] - wave["v(rfn)"]), linewidth=0.7, label="RF at the pins")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("mV")
-    axes.set_title("RF 1.00 GHz at -40 dBm, LO 1.11 GHz, tt (schematic, mix bench)", fontsize=8)
+    axes.set_title("RF 1.00 GHz at -40 dBm, LO 1.11 GHz, tt (extracted OTA and quad, mix bench)", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

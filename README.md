@@ -19,71 +19,108 @@ the IF DC offset therefore stay put as you move the gain.
  rfp ─C─► ota  M1, M2 triode pair   │
  rfn ─C─►      M3, M4 cascodes (vcg)├──► ifp, ifn ──► next stage 2 kOhm ∥ 1 pF
       │        C5, C6 cross-coupled │
-      │         │ oxp, oxn ── sink  quad  M7..M10 ◄──C── lobuf ◄── lop, lon
+      │         │ oxp, oxn          quad  M7..M10 ◄──C── lobuf ◄── lop, lon
       │    lpk  series L, Q = 8     │
-      │         │ fp, fn ───────────┘
- vss ─┴─── bias: iref mirrors, replica of M1 and M3 on vcg, V_RFB, V_LOB, V_CM
+      │         │ fp, fn ───────────┤
+      │    sink  I_Q/2 + 8 I_rep ◄── repfollow (vbr), fixfollow (vbq)
+ vss ─┴─── bias: iref mirrors, replica of M1 and M3 on vcg, V_RFB (hvt diode), V_LOB, V_CM
 ```
+
+The OTA and the quad are drawn in Magic and the whole mixer simulates their extraction. The other
+blocks are hand-written schematics with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-no layout yet), from the sign-off run `signoff run signoff/wanvgm.toml` of this revision. The worst case
-is taken over the five corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; ff at 1.98 V, 85 C and
--40 C), and the offsets over 30 fixed-seed mismatch samples at tt, ss_hot and ss_cold.
+The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` of this revision in a
+clean clone. In every run the OTA and the quad are their extraction (`build/reduced/`, Magic's
+netlist with its parallel fingers merged) and every other block is its schematic. signoff labels
+such a mixed run "on the schematic" in its table, and its notes name the blocks that were simulated
+from the schematic. The worst case is taken over the five corners of the limits (tt; ss at 1.62 V,
+85 C and -40 C; ff at 1.98 V, 85 C and -40 C), and the offsets over 30 fixed-seed mismatch samples at
+tt, ss_hot and ss_cold.
 
 | figure | limit | tt | worst | view, bench |
 |---|---|---|---|---|
-| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 13.1 dB (ss_hot) | schematic, mix, gain |
-| gain span, highest to lowest setting | at least 14 dB | 22.8 dB | 18.7 dB (ff_cold) | schematic, gain |
-| overlap between the modes | at least 1 dB | 11.0 dB | 5.3 dB (ff_cold) | schematic, gain |
-| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 1.8 dB | 2.4 dB (ss_hot) | schematic, flat |
-| IIP3 at maximum gain, per tone | at least -2 dBm | +1.8 dBm | 0.0 dBm (ss_cold) | schematic, iip3 |
-| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 30.3 mV | 33.1 mV (ss_cold) | schematic, offset |
-| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 29.7 mV | 32.4 mV (ss_cold) | schematic, offset |
-| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.6 mV | 0.64 mV (ss_cold) | schematic, offset |
-| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 90.5 deg (ff_hot) | schematic, cmfb |
-| total power from 1.8 V, bias reference included | at most 52 mW | 39.4 mW | | schematic, power |
-| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 69 ps | 73 ps (ss_hot) | schematic, flat |
-| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 868 ns | 1232 ns (ss_cold) | schematic, startup |
-| DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 10.2 dB | 12.8 dB (ss_hot) | schematic, noise |
-| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.0 dBm | not found at ff_cold | schematic, iip3 |
-| OTA current, maximum over minimum V_CTL | at least 3 | 3.58 | | schematic, technique |
-| quad current change over the V_CTL range | at most 15% | 1.5% | | schematic, technique |
-| IF common-mode change over the V_CTL range | at most 10 mV | 0.34 mV | | schematic, technique |
+| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 17.1 dB | 12.6 dB (ff_hot) | extracted core, mix, gain |
+| lowest gain from 0.2 to 2 GHz, high mode, maximum V_CTL | at least 12 dB | 16.6 dB | 12.6 dB (ff_hot) | extracted core, flat |
+| gain span, highest to lowest setting | at least 14 dB | 22.7 dB | 19.9 dB (ff_hot) | extracted core, gain |
+| overlap between the modes | at least 1 dB | 11.2 dB | 7.7 dB (ff_hot) | extracted core, gain |
+| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.71 dB | 1.40 dB (ss_hot) | extracted core, flat |
+| IIP3 at maximum gain, per tone | at least -2 dBm | +1.4 dBm | -1.45 dBm (ss_cold) | extracted core, iip3 |
+| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 21.0 mV | 22.7 mV (ss_cold) | extracted core, offset |
+| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 20.4 mV | 22.2 mV (ss_cold) | extracted core, offset |
+| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.65 mV | 0.65 mV (tt) | extracted core, offset |
+| drift of an offset reading over its last window, every sample | at most 0.1 mV | 0.019 mV | 0.025 mV (ss_hot) | extracted core, offset |
+| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 92 deg (ff_hot) | extracted core, cmfb |
+| follower loop phase margins, both V_CTL extremes | at least 50 deg | 86 deg | 84 deg (ss_cold) | extracted core, follower |
+| total power from 1.8 V, bias reference included | at most 52 mW | 44.8 mW | | extracted core, power |
+| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 76 ps | 82 ps (ss_hot) | extracted core, flat |
+| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 926 ns | 1319 ns (ss_cold) | extracted core, startup |
+| DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 9.5 dB | 12.9 dB (ff_hot) | extracted core, noise |
+| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.9 dBm | +6.7 dBm (ss_cold) | extracted core, iip3 |
+| OTA current, maximum over minimum V_CTL | at least 3 | 3.46 | | extracted core, technique |
+| quad current change over the V_CTL range | at most 15% | 3.3% | | extracted core, technique |
+| IF common-mode change over the V_CTL range | at most 10 mV | 0.75 mV | | extracted core, technique |
+
+At ff_hot and ff_cold the IM3 rises 4.2 to 4.4 dB per dB, because the third-order terms of the triode
+input and the cascode cancel, so no pair of input levels is cubic there. The IIP3 printed for those
+corners (-0.47 dBm at ff_hot, +0.54 dBm at ff_cold) is the lowest extrapolation over the levels, a
+lower bound of the intercept.
+
+The drawn core is judged alone by `signoff run signoff/wanvgm_core.toml`, with zero DRC errors and an
+LVS match for both cells.
+
+| cell | area | wiring capacitance | row | worst (tt, ss_hot, ff_cold) |
+|---|---|---|---|---|
+| ota | 32489 um2 (266 x 115 um, the four 8 pF capacitors take most of it) | 3707 fF | ota_gm, at least 15 mS | 25.8 mS (ss_hot) |
+| quad | 327 um2 (18.2 x 18.0 um) | 71 fF | quad_conv, at least 0.75 of 2/pi | 0.993 (ss_hot) |
+
+![OTA layout](doc/layout_ota.png)
+
+![quad layout](doc/layout_quad.png)
+
+The OTA's input pair (128 fingers of 4.5 um a side) and cascodes (120 fingers of 10 um a side) sit in
+four interdigitated rows, input rows outside and cascode rows inside, in groups of four fingers with
+dummies at the row ends. The coupling and cross-coupled capacitors sit on both sides, mirrored about
+the pair. The quad is two rows of four groups (ABCD over DCBA, the second row turned through 180
+degrees), with dummies at the row ends and a substrate ring.
 
 The gain against RF frequency at each corner and the IF output of the mix run at tt are drawn below
-(`make plots` after a sign-off run; it needs matplotlib).
+(`make plots` after a sign-off run).
 
 ![gain against frequency](doc/gain_vs_frequency.png)
 
 ![IF output](doc/if_output.png)
 
-The model, the gain controller, the drawn core and the datasheet are not built yet. They, and every
-figure not met yet, stand in `signoff/pending`, which CI prints.
+The model, the gain controller and the datasheet are not built yet. They, and every figure not met
+yet, stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the tools of this machine's image (ngspice, the SKY130 PDK under `$PDK_ROOT`, and `signoff`)
-and Python 3 with pip. Two commands set up and check the project:
+You need the tools of this machine's image (ngspice, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`) and Python 3 with pip. Two commands set up and check the project:
 
 ```
-make mix     # installs the Python packages and runs the mix bench at tt
+make mix     # installs the Python packages, builds the layouts and runs the mix bench at tt
 make test    # runs the tests of the measurement scripts
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it to run any bench. Its last line
-decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, which is the state of this revision.
+`signoff` is the project's sign-off tool, and the project needs it to run any bench and to check the
+layouts. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, which is the state of the whole mixer in this revision. The
+layouts also need Magic, Netgen and KLayout, and `make pictures` needs KLayout's Python
+(`$PYTHON_EXE`).
 
 Other targets:
 
 | target | what it does |
 |---|---|
+| `make layout` | the GDS of the OTA and the quad into `build/gds/`, and their merged extraction into `build/reduced/` |
 | `make sim BENCH=gain CORNER=ss_cold` | one bench at one corner |
-| `make signoff` | every row at every corner with the mismatch samples, about 5 minutes on 8 cores |
+| `make signoff` | every row at every corner with the mismatch samples, then the drawn core alone |
+| `make pictures` | the two layout pictures above, from the built GDS |
 | `make pending` | the open items |
-| `make plots` | the two curves above, from the last sign-off run |
+| `make plots` | the two curves above, from the last sign-off run (installs matplotlib) |
 | `make crossings` | the shortest benches at four crossings of the supply, temperature and passive ranges, outside CI (results in `doc/design_notes.md`) |
 
 ## Ports
@@ -105,19 +142,21 @@ range is kept once, in `benches/stimulus.spice`, with the other stimulus values.
 
 ## Using the gain control
 
-In high mode the gain at 1 GHz runs from about 16 dB down to about -0.7 dB over the V_CTL range at tt,
-and in low mode from about 10 dB to about -6.6 dB (gain bench). Switch modes inside the overlap. The
-offset changes by less than 1 mV at a change of mode, because the low-mode branches are AC-coupled.
-A step across the whole V_CTL range takes about 100 ns to settle, because the V_CTL diode slews the
-cascode gate line with its own 20 uA.
+In high mode the gain at 1 GHz runs from 17.1 dB down to 0.2 dB over the V_CTL range at tt, and in
+low mode from 11.4 dB to -5.6 dB (gain bench, extracted core). Switch modes inside the overlap. The
+offset changes by less than 0.1 mV at a change of mode, because the low-mode branches are AC-coupled
+(offset bench, offset_mode_step). A step from maximum to minimum V_CTL settles within about 100 ns,
+and a step back up takes 200 to 270 ns, because only the 20 uA of the V_CTL diode pulls the cascode
+gate line down.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit per block, with the reason for each device size beside it; `wanvgm.spice` holds only instances |
+| `layout/` | one Magic script per drawn cell (ota, quad), which places the kit's device generators and wires them, and the finger merger for the extraction |
 | `benches/` | ngspice decks, one per bench, the shared stimulus file and the core netlist for held-LO runs |
 | `meas/` | Python measurements that a meas line cannot make: Fourier over whole periods, the IIP3 fit, Tian's loop gain and the phase margin |
-| `tests/` | pytest tests of `meas/`, with their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes and the curves |
+| `tests/` | pytest tests of `meas/` and of the finger merger, a test that holds `benches/core.spice` to the top cell, inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations of the whole mixer and of the drawn core, their locked limits and the pending list |
+| `doc/` | the design review table, the design notes, the curves and the layout pictures with their scripts |
