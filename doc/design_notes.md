@@ -218,3 +218,28 @@ ss_cold, 8 at ss_hot, schematic) set the holds to 60, 110, 230 and 150 ns. The s
 V_CTL is the slow one, 200 to 270 ns, because only the 20 uA V_CTL diode pulls vcg down. With these
 holds the largest drift between the last two windows was 0.033 mV over 90 samples, against the
 offset_drift row's 0.1 mV.
+
+## Crossings of this revision
+
+`make crossings` was run once more on this revision, with the OTA and the quad extracted and their
+fingers merged. The worst figure of each row at the four crossings is below.
+
+| figure | limit | worst at the crossings | where |
+|---|---|---|---|
+| conversion gain at 1 GHz | at least 12 dB | 11.0 dB, missed | ff_hot_low |
+| lowest gain from 0.2 to 2 GHz | at least 12 dB | 10.8 dB, missed | ff_hot_low |
+| span | at least 14 dB | 19.9 dB | ff_hot_passive_high |
+| overlap | at least 1 dB | 8.8 dB | ff_hot_low |
+| flatness | at most 3 dB | 0.93 dB | ss_hot_high |
+| IIP3 at maximum gain | at least -2 dBm | -0.62 dBm where a fit was found (ss_cold_passive_low); none at ff_hot_passive_high | |
+| CMFB phase margin | at least 50 deg | 91 deg | ff_hot_low |
+| start-up | at most 2000 ns | 1068 ns | ss_cold_passive_low |
+| OTA current ratio | at least 3 | 3.46 | ff_hot_passive_high |
+| slowest quad gate edge at 2.11 GHz | at most 118 ps | 81 ps | ss_hot_high |
+
+The gain at ff_hot_low is the miss listed as crossing_gain. It was 11.7 dB in the first circuit,
+13.0 dB on the schematic after the band-edge changes, and fell to 11.0 dB with the hvt gate bias,
+whose overdrive is largest at the fast corners. At ff_hot_passive_high the IM3 rose only 1.4 and
+2.2 dB per dB, near the floor of the run (about 64 dB below the tones at -32 dBm), so the fit found
+no pair of levels and no bound. The level-by-level extrapolations there are -0.3, +3.6 and +5.7 dBm
+at -32, -27 and -22 dBm per tone. That miss is listed as iip3_crossing.
