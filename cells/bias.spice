@@ -15,7 +15,7 @@ xmpl vbl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=
 xmnl vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * V_CTL diode, one 10 um cascode finger at 20 uA
-* 2 uA/um matches the cascode at minimum V_CTL. At the maximum the cascode runs at about 7 uA/um and
+* 2 uA/um matches the cascode at minimum V_CTL. At the maximum the cascode runs at about 6 uA/um and
 * V_SD1 sits about 0.08 V below V_CTL, which the V_CTL range of 0.02 to 0.32 V takes up.
 xmpc vcg vcg ctl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnc vcg vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

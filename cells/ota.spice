@@ -11,9 +11,9 @@ xcin2 rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
 xrb1 vrfb g1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
 xrb2 vrfb g2 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
 
-* Triode input pair, 128 fingers of 4.5 um, gm1 about 41 mS at V_SD = 0.23 V at tt
+* Triode input pair, 128 fingers of 4.5 um, gm1 about 43 mS at V_SD = 0.24 V at tt
 * The width sets gm1 at the hot corners, where the mobility is lowest, and the 0.3 V overdrive keeps
-* the current I = gm1 (V_ov - V_SD/2) near 7.2 mA per side.
+* the current I = gm1 (V_ov - V_SD/2) near 7.4 mA per side.
 xm1 s1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=128 ad=83.5 as=84.8 pd=613 ps=624
 xm2 s2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=128 ad=83.5 as=84.8 pd=613 ps=624
 
