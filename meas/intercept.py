@@ -24,7 +24,7 @@ def iip3_dbm(levels):
     if len(levels) < 2:
         raise MeasureError("the intercept needs two input levels or more")
     ordered = sorted(levels)
-    passed, steep, seen = [], [], []
+    passed, uncompressed, seen = [], [], []
     for (low_in, low_tone, low_im3), (high_in, high_tone, high_im3) in zip(ordered, ordered[1:]):
         step = high_in - low_in
         if step < 1:
@@ -35,10 +35,10 @@ def iip3_dbm(levels):
             continue
         if IM3_SLOPE[0] <= im3_slope <= IM3_SLOPE[1]:
             passed.append((abs(im3_slope - 3), low_in + (low_tone - low_im3) / 2, im3_slope))
-        steep.append((im3_slope, [low_in + (low_tone - low_im3) / 2, high_in + (high_tone - high_im3) / 2]))
+        uncompressed.append((im3_slope, [low_in + (low_tone - low_im3) / 2, high_in + (high_tone - high_im3) / 2]))
     if passed:
         _, intercept, slope = min(passed)
         return intercept, slope
-    if any(slope > IM3_SLOPE[1] for slope, _ in steep):
-        return min(min(bounds) for _, bounds in steep), max(slope for slope, _ in steep)
+    if any(slope > IM3_SLOPE[1] for slope, _ in uncompressed):
+        return min(min(bounds) for _, bounds in uncompressed), max(slope for slope, _ in uncompressed)
     raise MeasureError("no pair of levels is in the cubic region (" + "; ".join(seen) + ")")
