@@ -22,8 +22,8 @@ xmnc vcg vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.5
 
 * Input-pair gate bias, three hvt fingers of the input size at 120 uA
 * The hvt threshold rises faster than the input device's as the temperature falls, so the input
-* overdrive rises when cold, which keeps M1 in triode at maximum V_CTL at ff_cold, and falls when hot,
-* where a smaller gds1 leaves more of gm1 to the cascode. About 0.3 V of overdrive at tt.
+* overdrive rises when cold. That lifts M1's triode margin at maximum V_CTL at ff_cold from -0.09 V
+* with a plain diode to about zero. About 0.3 V of overdrive at tt.
 xmpr vrfb vrfb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16
 xmnr vrfb vbl vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
