@@ -5,9 +5,9 @@ BENCH ?= mix
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps test sim mix layout pictures signoff pending plots crossings clean
+.PHONY: all deps test sim mix layout pictures signoff pending plots crossings clean model model-card surface tables logic logic-test flattening flow
 
-all: test layout signoff
+all: test model logic layout signoff
 
 # Python packages of the measurement scripts
 deps:
@@ -40,8 +40,46 @@ build/reduced/%.spice: build/gds/%.gds layout/merge_fingers.py cells/%.spice
 	signoff extract signoff/wanvgm_core.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
+# Verilog-A model
+model: build/wanvgm.osdi
+
+build/wanvgm.osdi: model/wanvgm.va
+	mkdir -p build
+	openvaf $< -o $@
+
+# typical model card, gain surface and controller tables, each generated and committed
+model-card: deps layout model
+	signoff sim $(CONFIG) model --corner tt
+	cp build/signoff/wanvgm.sim.model/spec/model/tt/wanvgm_tt.model model/wanvgm_tt.model
+
+surface: deps model
+	python3 -m model.surface model/wanvgm_tt.model -o model/surface_tt.csv
+
+tables: deps
+	python3 -m model.tables model/surface_tt.csv -o logic/gainctl_table.svh
+
+# gain over the band after the table's flattening, model at tt, recorded in doc/records
+flattening: deps model
+	python3 -m model.flattening model/wanvgm_tt.model logic/gainctl_table.svh -o doc/records/flattening_tt.csv
+
+# gain controller in Icarus
+logic: build/logic/gainctl.vvp
+
+build/logic/gainctl.vvp: logic/gainctl.sv logic/gainctl_table.svh
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -I logic -s gainctl -o $@ logic/gainctl.sv
+
+# table generator, controller against its Python mirror, and the reset test
+logic-test: deps logic
+	python3 -m pytest -q tests/test_tables.py tests/test_gainctl_rtl.py
+	logic/reset_test.sh
+
+# gain controller placed and routed by the stock OpenROAD flow, work folders in build/flow
+flow:
+	flow/run.sh
+
 # every row at every corner, with the mismatch samples
-signoff: deps layout
+signoff: deps layout model
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run signoff/wanvgm_core.toml -j $(JOBS)
 

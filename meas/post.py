@@ -372,8 +372,17 @@ def quad_conv(run):
     return {"eta": float(abs(if_phasor) / (2 / math.pi * abs(rf_phasor)))}
 
 
+def lofold(run):
+    """IF current per unit of folding current with the LO running, against the 2/pi of ideal switching."""
+    wave, stim = read_table(run / "lofold.txt"), stimulus(run / "lofold.stim")
+    current = (wave["i(vifp)"] - wave["i(vifn)"]) / 2
+    # a fine grid keeps the LO harmonics of the held IF currents from folding onto the IF
+    phasor = tone(wave["time"], current, stim["f_if"], wave["time"][-1], IF_PERIODS, 1280)
+    return {"conv_db": db(abs(phasor) / stim["a_inj"] * math.pi / 2)}
+
+
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold")}
 
 
 def main(argv):

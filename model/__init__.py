@@ -1,0 +1,1 @@
+"""Wanvgm model and the tables made from it."""

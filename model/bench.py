@@ -1,0 +1,317 @@
+"""Model bench: block runs, fit, and the model against the transistors."""
+
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas.post import FLAT_POINTS_GHZ
+from meas.waves import MeasureError, average, read_table, tone
+
+from . import fit
+from . import tables as generator
+from .surface import surface
+from .runs import OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut
+
+OTA_POINTS = [round(0.02 + 0.025 * step, 4) for step in range(13)]
+COMPARE_POINTS = (0.02, 0.05, 0.09, 0.14, 0.20, 0.26, 0.32)
+CONV_AMPLITUDE = 0.1e-3
+NORTON_POINTS_GHZ = (0.2, 0.7, 1.4, 2.0)
+CLO_IN = 0.3e-12
+F_COMPARE = 1e9
+IF_POINTS_PER_PERIOD = 1280
+
+
+def stimulus_value(name):
+    for line in (ROOT / "benches" / "stimulus.spice").read_text().splitlines():
+        for word in line.split()[1:] if line.startswith(".param") else []:
+            key, _, value = word.partition("=")
+            if key == name:
+                return float(value)
+    raise RunError(f"stimulus.spice sets no {name}")
+
+
+def complex_columns(path, first, second):
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    return rows[:, 0], rows[:, first] + 1j * rows[:, second]
+
+
+def at(frequency, values, point):
+    return np.interp(point, frequency, values.real) + 1j * np.interp(point, frequency, values.imag)
+
+
+def ota_lines(extremes, fold):
+    """Control lines of the OTA deck, each V_CTL point with its own folding-node voltage."""
+    def held(vctl):
+        share = (vctl - extremes[0]) / (extremes[1] - extremes[0])
+        return fold[extremes[0]] + (fold[extremes[1]] - fold[extremes[0]]) * share
+
+    lines = []
+    for vctl in OTA_POINTS:
+        lines += [
+            f"alter vctl dc = {vctl:g}",
+            f"alter voxp dc = {held(vctl):.5f}",
+            f"alter voxn dc = {held(vctl):.5f}",
+            "op",
+            "let vsd = v(vdd) - v(xota.s1)",
+            "let iota = (i(voxp) + i(voxn)) * 1000",
+            'set vsd_now = "$&vsd"',
+            'set iota_now = "$&iota"',
+            "destroy all",
+            "ac lin 1 200meg 200meg",
+            "let gm = abs(i(voxp) - i(voxn)) / 2 * 1000",
+            f'echo "{vctl:g} $vsd_now $iota_now $&gm" >> ota_points.txt',
+            "destroy all",
+        ]
+    for vctl in extremes:
+        lines += [
+            f"alter vctl dc = {vctl:g}",
+            f"alter voxp dc = {fold[vctl]:.5f}",
+            f"alter voxn dc = {fold[vctl]:.5f}",
+            "ac dec 40 100meg 4g",
+            "let gm = (i(voxp) - i(voxn)) / 2",
+            f"wrdata ota_ac_{vctl:g}.txt gm",
+            "destroy all",
+        ]
+    return "\n".join(lines)
+
+
+def if_phasor(workspace, name, signal):
+    wave = read_table(workspace.folder / name)
+    # a fine grid keeps the LO harmonics of the held IF currents from folding onto the IF
+    value = tone(wave["time"], signal(wave), fit.F_IF, wave["time"][-1], 3, IF_POINTS_PER_PERIOD)
+    return value / CONV_AMPLITUDE, wave
+
+
+def block_runs(workspace, extremes, band_hz):
+    """The block runs of one corner, read back into arrays."""
+    found = {}
+    names = format_list(extremes)
+
+    # folding current to IF voltage with the LO running and the IF loaded, high mode
+    deck = workspace.deck("loaded.sp", "loaded.sp", VCTL=names, RF=format_list(band_hz))
+    files = {(value, rf): f"loaded_{value:g}_{rf:g}.txt" for value in extremes for rf in band_hz}
+    workspace.run(deck, list(files.values()))
+    found["loaded"], fold = {}, {}
+    for (value, rf), name in files.items():
+        found["loaded"][(value, rf)], wave = if_phasor(workspace, name, lambda wave: wave["v(ifp)"] - wave["v(ifn)"])
+        if abs(rf - band_hz[-1]) < 1:
+            fold[value] = average(wave["time"], (wave["v(oxp)"] + wave["v(oxn)"]) / 2, wave["time"][-1], 3, fit.F_IF)
+
+    # the IF held instead, for the Norton current
+    norton_hz = [point * 1e9 for point in NORTON_POINTS_GHZ]
+    deck = workspace.deck("conv.sp", "conv.sp", EXTREMES=names, RF=format_list(norton_hz))
+    files = {(value, rf): f"conv_{value:g}_{rf:g}.txt" for value in extremes for rf in norton_hz}
+    workspace.run(deck, list(files.values()))
+    found["norton"] = {key: if_phasor(workspace, name, lambda wave: (wave["i(vifp)"] - wave["i(vifn)"]) / 2)[0]
+                       for key, name in files.items()}
+
+    # OTA against V_CTL, and its response at the extremes
+    deck = workspace.deck("ota.sp", "ota.sp", POINTS=ota_lines(extremes, fold))
+    workspace.run(deck, ["ota_points.txt"] + [f"ota_ac_{value:g}.txt" for value in extremes])
+    found["ota"] = np.loadtxt(workspace.folder / "ota_points.txt", skiprows=1, ndmin=2)
+    found["ota_ac"] = {value: complex_columns(workspace.folder / f"ota_ac_{value:g}.txt", 1, 2) for value in extremes}
+    found["fold_v"] = fold
+
+    # RF path with the LO held
+    deck = workspace.deck("rfpath.sp", "rfpath.sp", EXTREMES=names)
+    workspace.run(deck, [f"rfpath_{value:g}.txt" for value in extremes])
+    found["rfpath"] = {}
+    for value in extremes:
+        frequency, fold_current = complex_columns(workspace.folder / f"rfpath_{value:g}.txt", 1, 2)
+        _, pins = complex_columns(workspace.folder / f"rfpath_{value:g}.txt", 3, 4)
+        found["rfpath"][value] = (frequency, fold_current / pins)
+
+    # IF load in each mode
+    deck = workspace.deck("ifload.sp", "ifload.sp")
+    workspace.run(deck, ["ifload_hi.txt", "ifload_lo.txt"])
+    found["ifload"] = {mode: complex_columns(workspace.folder / f"ifload_{mode}.txt", 1, 2)[1][0] for mode in ("hi", "lo")}
+    return found
+
+
+def parameters_of(data, extremes, band_hz):
+    """The model's parameters of one corner, with the quality of each fit."""
+    ota = data["ota"]
+    parameters = fit.fit_ota(ota[:, 0], ota[:, 1], ota[:, 2] * 1e-3 / 2, ota[:, 3] * 1e-3)
+    quality = {"ota_fit_db": parameters.pop("ota_fit_db")}
+    parameters.update(fit.fit_if_load(data["ifload"]["hi"], data["ifload"]["lo"]))
+
+    def model_gm(vctl):
+        vsd = fit.vsd_of(vctl, parameters)
+        return fit.transconductance(vsd, parameters["beta"], parameters["vov"], parameters["kin"], parameters["nut"])
+
+    # folding-node capacitance from the IF admittance with the LO running
+    errors = []
+    for end, value in zip(("min", "max"), extremes):
+        points = [rf for (vctl, rf) in data["norton"] if vctl == value]
+        norton = [data["norton"][(value, rf)] for rf in points]
+        loaded = [data["loaded"][(value, rf)] for rf in points]
+        parameters[f"cfold_{end}"], error = fit.fit_cfold(points, norton, loaded, data["ifload"]["hi"])
+        errors.append(error)
+    quality["cfold_fit_ms"] = max(errors)
+
+    # RF response from the held-LO path, from the bottom of the band
+    target = {}
+    for end, value in zip(("min", "max"), extremes):
+        frequency, response = data["rfpath"][value]
+        inside = frequency >= band_hz[0] * 0.999
+        f0, q, error = fit.fit_resonance(frequency[inside], response[inside])
+        parameters[f"f0_{end}"], parameters[f"q_{end}"] = f0, q
+        quality[f"rf_fit_{end}_db"] = error
+
+        # loaded IF voltage per pin volt of the transistor blocks over the model's gm, RF response and IF load
+        ota_frequency, ota_gm = data["ota_ac"][value]
+        target[value] = [abs(at(ota_frequency, ota_gm, rf)) * abs(data["loaded"][(value, rf)])
+                         / (model_gm(value) * abs(fit.second_order(rf, f0, q))
+                            * fit.loaded_impedance(parameters, parameters[f"cfold_{end}"], rf + fit.F_IF))
+                         for rf in band_hz]
+
+    conversion = fit.fit_conversion(extremes, band_hz, target, CLO_IN)
+    quality["conv_fit_db"] = conversion.pop("conv_fit_db")
+    parameters.update(conversion)
+    parameters.update(vctl_min=extremes[0], vctl_max=extremes[1], cin=0.7e-12, clo_in=CLO_IN)
+    return parameters, quality
+
+
+TABLE_BANDS = (0, 7, 9, 18, 27, 30, 36)
+TRANSISTOR_CHECKS = (("hi", 0, 36), ("hi", -8, 16), ("hi", 1, 0), ("lo", 0, 36), ("lo", -6, 16), ("lo", 1, 6))
+
+
+def table_cases(tables, points):
+    """(high, V_CTL, f_RF, request in dB) for (mode, request in steps, band) points of the committed tables."""
+    cases = []
+    for mode, steps, band in points:
+        index = generator.MODES.index(mode)
+        code = generator.interpolate(tables, index, steps, band)
+        rf = (generator.COLUMN_GHZ[0] + generator.BAND_GHZ * band) * 1e9
+        cases.append((mode == "hi", generator.code_to_vctl(tables, code), rf, steps / generator.STEPS_PER_DB))
+    return cases
+
+
+def table_grid(tables):
+    """Requests 3 dB apart in each table, at band codes on and between the columns."""
+    points = []
+    for index, mode in enumerate(generator.MODES):
+        for gain in range(tables.row0[index], tables.top(index) + 1, 3):
+            points += [(mode, gain * generator.STEPS_PER_DB, band) for band in TABLE_BANDS]
+    return points
+
+
+def transistor_points(tables):
+    """A few requests near the ends and the middle of each table, given against the table's ends."""
+    points = []
+    for mode, offset, band in TRANSISTOR_CHECKS:
+        index = generator.MODES.index(mode)
+        gain = tables.top(index) + offset if offset <= 0 else tables.row0[index] + offset
+        points.append((mode, gain * generator.STEPS_PER_DB, band))
+    return points
+
+
+def write_parameters(path, corner, parameters):
+    lines = [f"* Wanvgm model parameters at {corner}, generated by model/bench.py from its block runs"]
+    lines += [f"+ {key}={value:.6g}" for key, value in parameters.items()]
+    path.write_text(lines[0] + "\n.model wvm wanvgm_va\n" + "\n".join(lines[1:]) + "\n")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ.get("SIGNOFF_CORNER", "corner")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run through signoff")
+        return 1
+    if not OSDI.is_file():
+        print(f"error: {OSDI} is missing; run make model")
+        return 1
+
+    extremes = (stimulus_value("vctl_min"), stimulus_value("vctl_max"))
+    band_hz = [point * 1e9 for point in FLAT_POINTS_GHZ]
+    workspace = Workspace(folder, header, netlist)
+    try:
+        print(f"block runs at {corner}", file=sys.stderr)
+        data = block_runs(workspace, extremes, band_hz)
+        parameters, quality = parameters_of(data, extremes, band_hz)
+        write_parameters(folder / f"wanvgm_{corner}.model", corner, parameters)
+        dut = model_dut(parameters)
+
+        # gain at 1 GHz against V_CTL in both modes
+        cases = [(high, vctl, F_COMPARE) for high in (True, False) for vctl in COMPARE_POINTS]
+        print(f"{len(cases)} transistor runs at 1 GHz", file=sys.stderr)
+        transistors = gain_runs(workspace, "mixer", cases, TRANSISTOR_DUT, vdd)
+        model = gain_runs(workspace, "model", cases, dut, vdd, osdi=True, view="model")
+
+        # gain over the band at both V_CTL extremes, high mode
+        band_cases = [(True, vctl, rf) for vctl in extremes for rf in band_hz]
+        print(f"{len(band_cases)} transistor runs over the band", file=sys.stderr)
+        band_transistors = gain_runs(workspace, "band_mixer", band_cases, TRANSISTOR_DUT, vdd)
+        band_model = gain_runs(workspace, "band_model", band_cases, dut, vdd, osdi=True, view="model")
+        # committed controller tables against this corner's model
+        committed = generator.read_header(ROOT / "logic" / "gainctl_table.svh")
+        requests = table_cases(committed, table_grid(committed))
+        print(f"{len(requests)} model runs of the committed tables", file=sys.stderr)
+        table_model = gain_runs(workspace, "table_model", [case[:3] for case in requests], dut, vdd, osdi=True, view="model")
+        table_error = max(abs(gain - case[3]) for gain, case in zip(table_model, requests))
+
+        # at tt, the tables made afresh from this corner's block runs, and a few codes on the transistors
+        typical = {}
+        if corner == "tt":
+            rows = surface(workspace, parameters, vdd)
+            try:
+                typical["table_code_diff"] = generator.code_difference(
+                    ROOT / "logic" / "gainctl_table.svh", rows, report=lambda line: print(line, file=sys.stderr))
+            except generator.TableError as error:
+                print(f"table check: {error}", file=sys.stderr)
+            checks = table_cases(committed, transistor_points(committed))
+            gains = gain_runs(workspace, "table_mixer", [case[:3] for case in checks], TRANSISTOR_DUT, vdd)
+            typical["table_transistor_err_db"] = max(abs(gain - case[3]) for gain, case in zip(gains, checks))
+            typical["table_stated_db"] = committed.accuracy_mdb / 1000
+    except (RunError, fit.FitError, MeasureError, generator.TableError) as error:
+        print(f"error: {error}")
+        return 1
+
+    with open(folder / "model_gain.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["mode", "vctl_v", "f_rf_ghz", "transistors_db", "model_db"])
+        for (high, vctl, rf), left, right in zip(cases + band_cases, transistors + band_transistors, model + band_model):
+            writer.writerow(["hi" if high else "lo", vctl, rf / 1e9, f"{left:.4f}", f"{right:.4f}"])
+
+    errors = [abs(left - right) for left, right in zip(transistors, model)]
+    band_errors = [abs(left - right) for left, right in zip(band_transistors, band_model)]
+    ota = data["ota"]
+    figures = {
+        "gain_err_db": max(errors),
+        "band_err_db": max(band_errors),
+        "table_err_db": table_error,
+        **typical,
+        "conv_1g_db": 20 * math.log10(parameters["kfold_max"] * math.pi / 2
+                                      * fit.commutation(F_COMPARE + fit.F_IF, parameters["tau_lo"], parameters["vsw"], CLO_IN)),
+        "fold_max_v": data["fold_v"][extremes[1]],
+        "cfold_min_ff": parameters["cfold_min"] * 1e15,
+        "cfold_max_ff": parameters["cfold_max"] * 1e15,
+        "vsd_max_v": float(ota[-1, 1]),
+        "gm_max_ms": float(ota[-1, 3]),
+        "f0_max_ghz": parameters["f0_max"] / 1e9,
+        "q_max": parameters["q_max"],
+        "kfold_max": parameters["kfold_max"],
+        "kfold_min": parameters["kfold_min"],
+        "tau_lo_ps": parameters["tau_lo"] * 1e12,
+        "vsw_mv": parameters["vsw"] * 1e3,
+        "rif_ohm": parameters["rif"],
+        "rlo_ohm": parameters["rlo"],
+        **quality,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is {value}")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+* model block: OTA against V_CTL, folding nodes held
+.include @HEADER@
+.include @CELLS@
+.include @STIMULUS@
+
+vvdd vdd 0 {vdd}
+vctl vdd ctl {vctl_max}
+iref vdd iref {i_ref}
+xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xota vdd 0 rfp rfn vrfb vcg oxp oxn ota
+
+* pins driven differentially, folding nodes held by ammeters
+vrfp rfp 0 dc 0 ac 0.5
+vrfn rfn 0 dc 0 ac 0.5 180
+voxp oxp 0 dc 0.4
+voxn oxn 0 dc 0.4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "vctl vsd_v iota_ma gm_ms" > ota_points.txt
+
+* transconductance at 200 MHz, the bottom of the band, V_SD and current at each V_CTL, with the
+* folding nodes at the mean voltage of the LO-running block run, since the cascode's drain voltage
+* moves V_SD
+@POINTS@
+.endc
+.end

@@ -1,0 +1,201 @@
+"""Parameters of the Verilog-A model from the block runs of one corner."""
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+R_SOURCE = 50.0
+R_NEXT = 2e3
+C_NEXT = 1e-12
+F_IF = 110e6
+C_LO = 10e-12
+LO_SWING = 0.6
+LO_RAMP = 50e-12
+F_LOW = 100e6
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def fit_vsd(vctl, vsd):
+    """V_SD of the input device against V_CTL, a parabola."""
+    second, first, zero = np.polyfit(vctl, vsd, 2)
+    return {"vsd0": zero, "vsd1": first, "vsd2": second}
+
+
+def vsd_of(vctl, parameters):
+    return parameters["vsd0"] + parameters["vsd1"] * vctl + parameters["vsd2"] * vctl * vctl
+
+
+def transconductance(vsd, beta, vov, kin, nut):
+    """Folded transconductance from the differential pin voltage to the current of one side.
+
+    gm1 = beta V_SD of the triode device, gamma = gm3 / (gm3 + beta (V_ov - V_SD)) with the cascode's
+    gm3 = I / (n U_T) at the device current I = beta (V_ov - V_SD / 2) V_SD, and kin the divider of the
+    input coupling against the gate."""
+    gm1 = beta * vsd
+    current = beta * np.maximum(vov - vsd / 2, 0) * vsd
+    gm3 = current / nut
+    gamma = gm3 / (gm3 + beta * np.maximum(vov - vsd, 0))
+    return kin * gm1 * gamma / 2
+
+
+def fit_ota(vctl, vsd, current, gm):
+    """V_SD against V_CTL, beta and V_ov from the DC current, then the input divider and the cascode's
+    n U_T from the transconductance. Currents are per side."""
+    parameters = fit_vsd(vctl, vsd)
+    smooth = vsd_of(np.asarray(vctl), parameters)
+
+    def current_error(values):
+        beta, vov = values
+        return np.log(np.maximum(beta * (vov - smooth / 2) * smooth, 1e-12)) - np.log(current)
+
+    found = least_squares(current_error, [0.17, 0.3], bounds=([0.01, 0.05], [2.0, 1.5]))
+    if not found.success:
+        raise FitError(f"OTA current fit: {found.message}")
+    beta, vov = found.x
+
+    def error(values):
+        return db(transconductance(smooth, beta, vov, *values)) - db(gm)
+
+    found = least_squares(error, [0.9, 0.03], bounds=([0.3, 0.005], [1.5, 0.5]))
+    if not found.success:
+        raise FitError(f"OTA transconductance fit: {found.message}")
+    parameters.update(beta=beta, vov=vov, kin=found.x[0], nut=found.x[1])
+    parameters["ota_fit_db"] = float(np.max(np.abs(error(found.x))))
+    return parameters
+
+
+def second_order(frequency, f0, q):
+    ratio = np.asarray(frequency) / f0
+    return 1 / (1 - ratio**2 + 1j * ratio / q)
+
+
+def fit_resonance(frequency, response, top=2.3e9):
+    """f0 and Q of a second-order low-pass to the magnitude of a response, normalised at its first point."""
+    frequency, response = np.asarray(frequency), np.asarray(response)
+    inside = frequency <= top
+    shape = db(response[inside] / response[0])
+
+    def error(values):
+        return db(second_order(frequency[inside], *values)) - db(second_order(frequency[0], *values)) - shape
+
+    found = least_squares(error, [4e9, 0.8], x_scale=[1e9, 0.1], bounds=([0.5e9, 0.2], [40e9, 5]))
+    if not found.success:
+        raise FitError(f"RF response fit: {found.message}")
+    return found.x[0], found.x[1], float(np.max(np.abs(error(found.x))))
+
+
+def lo_waveform(f_lo, tau, clo_in, points=2048, periods=6):
+    """Differential LO inside the model: the square EMF through 50 Ohm per side and the pin capacitance,
+    then the model's own low-pass, over the last of several periods."""
+    period = 1 / f_lo
+    time = np.arange(points * periods) * period / points
+    phase = (time % period) / period
+    ramp = LO_RAMP / period
+    square = np.interp(phase, [0, ramp, 0.5, 0.5 + ramp, 1], [-1, 1, 1, -1, -1]) * LO_SWING
+    step = period / points
+    value = square.copy()
+    for constant in (R_SOURCE * clo_in, tau):
+        if constant <= 0:
+            continue
+        decay = math.exp(-step / constant)
+        filtered = np.empty_like(value)
+        state = value[0]
+        for index, sample in enumerate(value):
+            state = sample + (state - sample) * decay
+            filtered[index] = state
+        value = filtered
+    return time[-points:], value[-points:]
+
+
+def commutation(f_lo, tau, vsw, clo_in):
+    """IF conversion of the tanh commutation: half the fundamental's amplitude of the switching function."""
+    time, value = lo_waveform(f_lo, tau, clo_in)
+    switching = np.tanh(value / vsw)
+    phasor = 2 * np.mean(switching * np.exp(-2j * math.pi * f_lo * time))
+    return abs(phasor) / 2
+
+
+def fit_conversion(extremes, frequencies, target, clo_in):
+    """kfold at each V_CTL extreme and the LO's tau and switching window.
+
+    target[extreme] holds, at each RF frequency, the IF current per unit of the OTA's low-frequency
+    output current over the model's RF response at that frequency."""
+    def model(values):
+        tau, vsw = values[0], values[1]
+        rows = []
+        for index, extreme in enumerate(extremes):
+            kfold = values[2 + index]
+            rows.append([kfold * commutation(f + F_IF, tau, vsw, clo_in) for f in frequencies])
+        return np.array(rows)
+
+    wanted = np.array([target[extreme] for extreme in extremes])
+
+    def error(values):
+        return (db(model(values)) - db(wanted)).ravel()
+
+    start = [20e-12, 0.05] + [float(np.mean(wanted[index])) * math.pi / 2 for index in range(len(extremes))]
+    found = least_squares(error, start, x_scale=[10e-12, 0.02] + [0.1] * len(extremes),
+                          bounds=([0, 0.005] + [0.05] * len(extremes), [300e-12, 0.5] + [3] * len(extremes)))
+    if not found.success:
+        raise FitError(f"conversion fit: {found.message}")
+    values = found.x
+    return {"tau_lo": values[0], "vsw": values[1],
+            **{f"kfold_{name}": values[2 + index] for index, name in enumerate(("min", "max"))},
+            "conv_fit_db": float(np.max(np.abs(error(values))))}
+
+
+def fit_if_load(z_high, z_low, frequency=F_IF):
+    """Differential IF load in each mode at the IF, with the next stage taken out of the readings."""
+    omega = 2 * math.pi * frequency
+    y_next = 1 / R_NEXT + 1j * omega * C_NEXT
+    y_high = 1 / z_high - y_next
+    y_low = 1 / z_low - y_next
+    rif = 1 / y_high.real
+    cif_hi = y_high.imag / omega
+    extra = y_low - 1 / rif
+    # series R and C_lo whose conductance at the IF is the extra real part
+    reactance = 1 / (omega * C_LO)
+    conductance = extra.real
+    if conductance <= 0:
+        raise FitError(f"low mode adds no conductance at the IF ({conductance:.3g} S)")
+    # G = R / (R^2 + X^2): take the root with R above X
+    discriminant = 1 - 4 * conductance**2 * reactance**2
+    if discriminant < 0:
+        raise FitError("low-mode branch conductance too high for C_lo")
+    rlo = (1 + math.sqrt(discriminant)) / (2 * conductance)
+    branch = 1 / (rlo - 1j * reactance)
+    cif_lo = (extra.imag - branch.imag) / omega
+    return {"rif": rif, "cif_hi": cif_hi, "rlo": rlo, "cif_lo": cif_lo, "clo": C_LO}
+
+
+def fit_cfold(frequencies, norton, transimpedance, z_held):
+    """Capacitance whose LO-rate recharging, 4 f_LO cfold, adds the conductance that the IF shows with
+    the LO running over the held-LO reading (both with the next stage)."""
+    conductance = []
+    for current, impedance in zip(norton, transimpedance):
+        # the two phasors of a point come from runs with the same sources; take the sign that lies nearer
+        # the held admittance, as the phase convention of the IF tone can flip it
+        admittance = min((sign * current / impedance for sign in (1, -1)), key=lambda value: abs(value - 1 / z_held))
+        conductance.append((admittance - 1 / z_held).real)
+    rate = 4 * (np.asarray(frequencies) + F_IF)
+    conductance = np.asarray(conductance)
+    cfold = float(np.sum(conductance * rate) / np.sum(rate * rate))
+    if cfold < 0:
+        raise FitError(f"the IF conductance falls as the LO rises (cfold {cfold:.3g} F)")
+    return cfold, float(np.max(np.abs(conductance - cfold * rate)) * 1e3)
+
+
+def loaded_impedance(parameters, cfold, f_lo):
+    """Magnitude of the high-mode IF load with the next stage and the commutated folding nodes."""
+    omega = 2 * math.pi * F_IF
+    admittance = (1 / parameters["rif"] + 1j * omega * parameters["cif_hi"] + 1 / R_NEXT + 1j * omega * C_NEXT
+                  + 4 * f_lo * cfold)
+    return 1 / abs(admittance)

@@ -1,0 +1,121 @@
+"""ngspice runs of the model bench: block runs, whole-mixer runs and model runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from meas.post import gain_of
+from meas.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model" / "decks"
+STIMULUS = ROOT / "benches" / "stimulus.spice"
+OSDI = ROOT / "build" / "wanvgm.osdi"
+
+MODEL_PINS = "vdd 0 rfp rfn lop lon ifp ifn ctl hi iref"
+TRANSISTOR_DUT = f"xdut {MODEL_PINS} wanvgm"
+FAILED = re.compile(r"^(error|.*\berror\b:|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def strip_includes(path):
+    return "".join(line for line in Path(path).read_text().splitlines(keepends=True) if not line.lower().startswith(".include"))
+
+
+class Workspace:
+    """A run folder with the corner's header and netlist, and the decks written into it."""
+
+    def __init__(self, folder, header, netlist, transistors=True):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        cells = Path(netlist).read_text()
+        if transistors:
+            cells += "\n" + strip_includes(ROOT / "cells" / "wanvgm.spice")
+            cells += "\n" + strip_includes(ROOT / "benches" / "core.spice")
+        self.cells = self.folder / "mixer_cells.spice"
+        self.cells.write_text(cells)
+        self.held = self.folder / "held.spice"
+        self.held.write_text(f".include {STIMULUS}\n" + strip_includes(ROOT / "benches" / "held.spice"))
+
+    def deck(self, template, name, **fields):
+        text = (DECKS / template).read_text()
+        fields = {"HEADER": self.header, "CELLS": self.cells, "STIMULUS": STIMULUS, "HELD": self.held, **fields}
+        for key, value in fields.items():
+            text = text.replace(f"@{key}@", str(value))
+        if leftover := re.findall(r"@[A-Z]+@", text):
+            raise RunError(f"{template}: no value for {leftover}")
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+    def run(self, deck, outputs):
+        """Run one deck in batch and check that it made every output file."""
+        log = deck.with_suffix(".log")
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+        bad = [line for line in log.read_text().splitlines() if FAILED.match(line.strip())]
+        missing = [output for output in outputs if not (self.folder / output).is_file()]
+        if done.returncode or bad or missing:
+            raise RunError(f"{deck.name}: exit {done.returncode}, {bad[:3]}, missing {missing[:3]}")
+        print(f"ran {deck.name}", file=os.sys.stderr)
+
+
+def format_list(values):
+    return " ".join(f"{value:g}" for value in values)
+
+
+def gain_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):
+    """Gain in dB of each (mode_high, vctl, f_rf) case, one transient of 60 ns each."""
+    lines, outputs = [], []
+    for index, (high, vctl, f_rf) in enumerate(cases):
+        stem = f"{name}_{index}"
+        lines += [
+            f"alterparam f_rf={f_rf:g}",
+            "reset",
+            f"alter vctl dc = {vctl:g}",
+            f"alter vhi dc = {vdd if high else 0:g}",
+            "tran 5p 60n",
+            f"wrdata {stem}.txt v(ifp) v(ifn) v(rfp) v(rfn)",
+            f'echo "f_rf $&f_rf" > {stem}.stim',
+            f'echo "f_lo $&f_lo" >> {stem}.stim',
+            f'echo "f_if $&f_if" >> {stem}.stim',
+            "destroy all",
+        ]
+        outputs += [f"{stem}.txt", f"{stem}.stim"]
+    deck = workspace.deck(
+        "mixer.sp", f"{name}.sp", VIEW=view, DUT=dut, OSDI=f"pre_osdi {OSDI}" if osdi else "", RUNS="\n".join(lines)
+    )
+    workspace.run(deck, outputs)
+    gains = []
+    for index in range(len(cases)):
+        stem = workspace.folder / f"{name}_{index}"
+        try:
+            gains.append(gain_of(stem.with_suffix(".txt"), stem.with_suffix(".stim"))[0])
+        except MeasureError as error:
+            raise RunError(f"{stem.name}: {error}") from None
+    return gains
+
+
+def model_dut(parameters):
+    """The Verilog-A model in place of the transistors, with one corner's parameters."""
+    values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    return f".model wvm wanvgm_va {values}\nndut {MODEL_PINS} wvm"
+
+
+def read_parameters(path):
+    """Parameters of a model card written by the model bench."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+"):
+            key, _, value = line[1:].strip().partition("=")
+            found[key] = float(value)
+    if not found:
+        raise RunError(f"{path}: no parameters")
+    return found

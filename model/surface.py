@@ -1,0 +1,62 @@
+"""Gain surface of the model."""
+
+import argparse
+import csv
+import sys
+import tempfile
+from pathlib import Path
+
+from .runs import RunError, Workspace, gain_runs, model_dut, read_parameters
+
+SURFACE_VCTL = (0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.07, 0.08, 0.1, 0.12, 0.14, 0.16, 0.18, 0.2,
+                0.22, 0.24, 0.26, 0.28, 0.3, 0.32)
+SURFACE_GHZ = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
+
+
+def model_workspace(folder, vdd):
+    """A run folder for model-only decks, whose header gives only the supply."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "model_header.spice"
+    # the same integration method as the sign-off's runs, so a surface made here and one made inside
+    # the model bench give the same tables
+    header.write_text(f"* model runs\n.option method=gear\n.param vdd={vdd:g}\n")
+    netlist = folder / "no_cells.spice"
+    netlist.write_text("* the model needs no transistor cells\n")
+    return Workspace(folder, header, netlist, transistors=False)
+
+
+def surface(workspace, parameters, vdd, vctl=SURFACE_VCTL, ghz=SURFACE_GHZ):
+    """Rows (mode, vctl_v, f_rf_ghz, gain_db) of the model over V_CTL and RF in both modes."""
+    cases = [(mode == "hi", value, point * 1e9) for mode in ("hi", "lo") for value in vctl for point in ghz]
+    gains = gain_runs(workspace, "surface", cases, model_dut(parameters), vdd, osdi=True, view="model")
+    return [("hi" if high else "lo", value, rf / 1e9, gain) for (high, value, rf), gain in zip(cases, gains)]
+
+
+def write_surface(path, rows, source):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["mode", "vctl_v", "f_rf_ghz", "gain_db"])
+        for mode, value, ghz, gain in rows:
+            writer.writerow([mode, f"{value:g}", f"{ghz:g}", f"{gain:.4f}"])
+    print(f"wrote {path} from {source}", file=sys.stderr)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.surface", description="gain surface of the model")
+    parser.add_argument("parameters", help="model card written by the model bench")
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args(argv)
+    try:
+        with tempfile.TemporaryDirectory(prefix="surface_") as folder:
+            rows = surface(model_workspace(folder, args.vdd), read_parameters(args.parameters), args.vdd)
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_surface(args.output, rows, args.parameters)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
