@@ -134,19 +134,22 @@ specification are printed as stretch rows of the same configuration.
        the overlap, although hysteresis can leave the mixer in either mode there, so one of the two paths
        is about 6 dB wrong.
      - Serious
-     - Not built yet. The controller must keep one V_CTL table per mode, each covering the whole overlap,
-       choose the mode first and interpolate only in that mode's table. Its bench must request every
-       overlap gain from above and from below.
-     - Listed in ``signoff/pending`` as ``gainctl``.
+     - ``logic/gainctl.sv`` keeps one V_CTL table per mode, each covering the whole overlap (low -5 to
+       11 dB, high 1 to 16 dB at tt), chooses the mode first with hysteresis (4.375 and 7.625 dB) and
+       interpolates only in that mode's table, along frequency and then along gain. The tables are
+       generated from the model by ``model/tables.py``.
+     - logic bench (``logic_bench``): every half-dB overlap gain from above and from below, through
+       d_cosim around the model; ``tests/test_gainctl_rtl.py`` against the Python mirror; planted fault
+       ``gainctl_weights_swap``.
    * - G2
      - The flattening table comes from a one-pole, one-zero model that can only rise or only fall with
        frequency, while the transistors rise at 1.4 GHz and fall at 2 GHz. The controller then makes the
        gain less flat, and no row compares the model away from 1 GHz.
      - Serious
-     - Not built yet. The model must carry a resonant second-order response, be compared with the
-       transistor gain from 0.2 to 2 GHz at both V_CTL extremes, and some table codes must be checked on
-       the transistors.
-     - Listed in ``signoff/pending`` as ``model``.
+     - The model ``model/wanvgm.va`` carries a second-order RF response built from ddt() on internal
+       nodes, fitted at both V_CTL extremes. It is compared with the transistors from 0.2 to 2 GHz at
+       both extremes, and six table codes are set on the mixer with its extracted core at tt.
+     - model bench: rows ``model_band`` (every corner) and ``table_transistors`` (tt).
    * - V1
      - At 2 GHz, high mode, maximum V_CTL the gain was 11.1 dB at ss_hot and 11.5 dB at ff_hot while every
        row at 1 GHz passed. The sinks' drain capacitance on the cascode drains and a small LO swing at the
@@ -212,3 +215,31 @@ specification are printed as stretch rows of the same configuration.
      - Serious
      - The range stays 0.02 to 0.32 V at every corner. The overdrive tracks temperature instead (V5).
      - gain, iip3 and technique benches at every corner.
+   * - P3
+     - The model's block runs miss the droop that the switching quad and the folding network add at a
+       high LO, so the model reads high at 2 GHz and a table made from it leaves the transistors low there.
+     - Serious
+     - The conversion comes from block runs of the LO buffer, quad, inductor, sinks and OTA with the LO
+       running at every flat-bench RF point and both V_CTL extremes, with the IF loaded and with it held.
+       The model carries a low-pass and tanh on the LO and a switched-capacitor conductance of the
+       commutated folding nodes at the IF (4 f_LO cfold), which the held-IF run alone had hidden (design
+       notes).
+     - model bench: row ``model_band`` at every corner (worst 0.68 dB at ss_cold, model bench runs).
+   * - P4
+     - A slip in a block whose parameter the model takes from the block runs moves the model and the
+       transistors together, so the model row cannot catch it.
+     - Major
+     - The model bench prints its fitted parameters, and rows bound the conversion (``model_conv``) and
+       V_SD at maximum V_CTL (``model_vsd``) at every corner. A short one-sided transistor row,
+       ``lo_conv`` (lofold bench), bounds the LO-running conversion at 1 GHz.
+     - planted fault ``lobuf_coupling_small`` (LO buffer coupling capacitors drawn at half the side),
+       which gives -4.34 dB at ff_hot against the row's -3.5 dB (lofold bench).
+   * - P5
+     - A logic bench that runs the model on committed parameters, with tables made from that same model,
+       stays at zero failures after any change of the circuit, and a tt table is about 3 dB off at ss_hot.
+     - Serious
+     - At tt the model bench makes the tables afresh from its own block runs and compares them with the
+       committed ones. At every corner it prints the error that the committed tables leave. The datasheet
+       states that the tables are a calibration at tt.
+     - model bench: row ``table_match`` (tt, within one code) and stretch row ``table_err`` at every
+       corner (2.7 to 4.4 dB away from tt, model bench runs).

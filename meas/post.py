@@ -20,6 +20,7 @@ from .waves import MeasureError, average, db, dbm, edges, read_complex, read_tab
 
 BOLTZMANN = 1.380649e-23
 IF_PERIODS = 3
+IF_POINTS_PER_PERIOD = 1280
 RF_START = 5e-9
 SETTLE_BAND_V = 0.010
 SETTLE_BAND_SHARE = 0.02
@@ -53,7 +54,8 @@ def conversion(wave, stim):
     """Differential IF and RF phasors of one run, each over whole periods of its own frequency."""
     time, stop = wave["time"], wave["time"][-1]
     rf_periods = math.floor((stop - RF_START) * stim["f_rf"] + 1e-6)
-    if_phasor = tone(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], stop, IF_PERIODS)
+    # a grid near 140 GS/s, so the LO's products near 7 GHz do not fold onto the IF
+    if_phasor = tone(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], stop, IF_PERIODS, IF_POINTS_PER_PERIOD)
     rf_phasor = tone(time, wave["v(rfp)"] - wave["v(rfn)"], stim["f_rf"], stop, rf_periods)
     return if_phasor, rf_phasor
 
@@ -377,7 +379,7 @@ def lofold(run):
     wave, stim = read_table(run / "lofold.txt"), stimulus(run / "lofold.stim")
     current = (wave["i(vifp)"] - wave["i(vifn)"]) / 2
     # a fine grid keeps the LO harmonics of the held IF currents from folding onto the IF
-    phasor = tone(wave["time"], current, stim["f_if"], wave["time"][-1], IF_PERIODS, 1280)
+    phasor = tone(wave["time"], current, stim["f_if"], wave["time"][-1], IF_PERIODS, IF_POINTS_PER_PERIOD)
     return {"conv_db": db(abs(phasor) / stim["a_inj"] * math.pi / 2)}
 
 

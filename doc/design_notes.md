@@ -243,3 +243,37 @@ whose overdrive is largest at the fast corners. At ff_hot_passive_high the IM3 r
 2.2 dB per dB, near the floor of the run (about 64 dB below the tones at -32 dBm), so the fit found
 no pair of levels and no bound. The level-by-level extrapolations there are -0.3, +3.6 and +5.7 dBm
 at -32, -27 and -22 dBm per tone. That miss is listed as iip3_crossing.
+
+## Model read high at 2 GHz from the held-IF conversion
+
+The first model took its folding-to-IF conversion from a block run with the IF nodes held by voltage
+sources. That Norton current rises by 1.1 dB from 0.2 to 2 GHz at tt, maximum V_CTL, while the IF voltage
+of the same block with the IF load and the next stage stays within 0.3 dB, so the model read 1.6 dB
+high at 2 GHz (model bench, tt, band comparison). With the LO running the IF sees an extra conductance
+of 0.05, 0.16 and 0.38 mS at LO 0.31, 1.11 and 2.11 GHz, close to 4 f_LO times about 40 fF: each LO
+transition recharges the folding nodes from the IF. The model now carries that switched-capacitor
+conductance (cfold, fitted at both V_CTL extremes from the held-IF and loaded runs), and its conversion
+is fitted to the loaded block run. The band error fell to 0.46 dB at tt.
+
+## OTA block run with the folding nodes at the wrong voltage
+
+The OTA block run first held the cascode drains at 0.45 V. In the running mixer they sit near 0.40 V at
+maximum V_CTL, and the cascode's drain voltage moves V_SD of the input device through its DIBL: at
+ff_hot and minimum V_CTL, 0.29 V instead of 0.45 V raised gm by 0.9 dB. The model then read 1 dB low at
+minimum V_CTL at the fast corners. The OTA run now holds each V_CTL point at the mean folding-node
+voltage of the LO-running block run, and gain_err_db fell from 1.04 to 0.52 dB at ff_cold.
+
+## Transconductance fit with a fixed gm3
+
+With gamma = gm3 / (gm3 + beta (V_ov - V_SD)) and a fixed gm3, the fit of the OTA's gm against V_CTL
+missed by up to 1 dB and drove V_ov to its bound (tt). beta and V_ov now come from the DC current,
+I = beta (V_ov - V_SD / 2) V_SD per side (0.166 A/V2 and 0.30 V at tt, within 2%), and gm3 follows
+the cascode current as I / (n U_T), with the input coupling's divider (0.89) as the one other fitted
+factor. The fit is within 0.31 dB at tt and 0.47 dB at ss_cold.
+
+## IF readings folded the LO's products
+
+The IF tone was read on a grid of 64 points per IF period, 7.04 GS/s, onto which products near 7 GHz
+fold. With the IF held by voltage sources the conversion at 1.7 GHz read 1.7 dB high, and in the
+whole mixer the reading moved by up to 0.1 dB near 1.7 GHz with the window's position (model bench,
+tt). Every IF reading now uses 1280 points per IF period, about 140 GS/s.
