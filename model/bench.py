@@ -13,7 +13,7 @@ from meas.waves import MeasureError, average, read_table, tone
 
 from . import fit
 from . import tables as generator
-from .surface import surface
+from .surface import as_recorded, surface
 from .runs import OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut
 
 OTA_POINTS = [round(0.02 + 0.025 * step, 4) for step in range(13)]
@@ -260,7 +260,7 @@ def main():
         # at tt, the tables made afresh from this corner's block runs, and a few codes on the transistors
         typical = {}
         if corner == "tt":
-            rows = surface(workspace, parameters, vdd)
+            rows = as_recorded(surface(workspace, parameters, vdd))
             try:
                 typical["table_code_diff"] = generator.code_difference(
                     ROOT / "logic" / "gainctl_table.svh", rows, report=lambda line: print(line, file=sys.stderr))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from meas.post import gain_of
@@ -29,8 +30,9 @@ def strip_includes(path):
 class Workspace:
     """A run folder with the corner's header and netlist, and the decks written into it."""
 
-    def __init__(self, folder, header, netlist, transistors=True):
+    def __init__(self, folder, header, netlist, transistors=True, init=None):
         self.folder = Path(folder)
+        self.init = init
         self.header = Path(header)
         self.folder.mkdir(parents=True, exist_ok=True)
         cells = Path(netlist).read_text()
@@ -59,12 +61,14 @@ class Workspace:
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+            environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.init)) if self.init else None
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  env=environment)
         bad = [line for line in log.read_text().splitlines() if FAILED.match(line.strip())]
         missing = [output for output in outputs if not (self.folder / output).is_file()]
         if done.returncode or bad or missing:
             raise RunError(f"{deck.name}: exit {done.returncode}, {bad[:3]}, missing {missing[:3]}")
-        print(f"ran {deck.name}", file=os.sys.stderr)
+        print(f"ran {deck.name}", file=sys.stderr)
 
 
 def format_list(values):

@@ -21,9 +21,12 @@ def model_workspace(folder, vdd):
     # the same integration method as the sign-off's runs, so a surface made here and one made inside
     # the model bench give the same tables
     header.write_text(f"* model runs\n.option method=gear\n.param vdd={vdd:g}\n")
+    # the simulator settings of the sign-off's runs, so that the tables match those the model bench makes
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       "set ngbehavior=hsa\n")
     netlist = folder / "no_cells.spice"
     netlist.write_text("* the model needs no transistor cells\n")
-    return Workspace(folder, header, netlist, transistors=False)
+    return Workspace(folder, header, netlist, transistors=False, init=folder)
 
 
 def surface(workspace, parameters, vdd, vctl=SURFACE_VCTL, ghz=SURFACE_GHZ):
@@ -31,6 +34,11 @@ def surface(workspace, parameters, vdd, vctl=SURFACE_VCTL, ghz=SURFACE_GHZ):
     cases = [(mode == "hi", value, point * 1e9) for mode in ("hi", "lo") for value in vctl for point in ghz]
     gains = gain_runs(workspace, "surface", cases, model_dut(parameters), vdd, osdi=True, view="model")
     return [("hi" if high else "lo", value, rf / 1e9, gain) for (high, value, rf), gain in zip(cases, gains)]
+
+
+def as_recorded(rows):
+    """Rows as the surface file holds them, so that tables made from either are the same."""
+    return [(mode, float(f"{value:g}"), float(f"{ghz:g}"), float(f"{gain:.4f}")) for mode, value, ghz, gain in rows]
 
 
 def write_surface(path, rows, source):
