@@ -387,6 +387,16 @@ BENCHES = {name: function for name, function in globals().items()
            if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold")}
 
 
+def report(figures):
+    """Print figures as 'name = value' lines, or an error and no figure if one is not finite."""
+    if bad := [name for name, value in figures.items() if not math.isfinite(value)]:
+        print(f"error: {', '.join(bad)} not finite")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
@@ -397,12 +407,7 @@ def main(argv):
     except MeasureError as error:
         print(f"error: {argv[1]}: {error}")
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is {value}")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.post import FLAT_POINTS_GHZ
+from meas.post import FLAT_POINTS_GHZ, report
 from meas.waves import MeasureError, average, read_table, tone
 
 from . import fit
@@ -305,12 +305,7 @@ def main():
         "rlo_ohm": parameters["rlo"],
         **quality,
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is {value}")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ F_IF = 110e6
 C_LO = 10e-12
 LO_SWING = 0.6
 LO_RAMP = 50e-12
-F_LOW = 100e6
 
 
 class FitError(RuntimeError):
@@ -126,8 +125,8 @@ def commutation(f_lo, tau, vsw, clo_in):
 def fit_conversion(extremes, frequencies, target, clo_in):
     """kfold at each V_CTL extreme and the LO's tau and switching window.
 
-    target[extreme] holds, at each RF frequency, the IF current per unit of the OTA's low-frequency
-    output current over the model's RF response at that frequency."""
+    target[extreme] holds, at each RF frequency, the loaded IF voltage per pin volt of the transistor
+    blocks over the model's transconductance, RF response and IF load, which leaves the conversion."""
     def model(values):
         tau, vsw = values[0], values[1]
         rows = []

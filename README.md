@@ -31,8 +31,8 @@ blocks are hand-written schematics with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` of this revision in a
-clean clone. In every run the OTA and the quad are their extraction (`build/reduced/`, Magic's
+The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` of revision 8c385c2 in a
+clean clone (SIGNOFF PASS). In every run the OTA and the quad are their extraction (`build/reduced/`, Magic's
 netlist with its parallel fingers merged) and every other block is its schematic. signoff labels
 such a mixed run "on the schematic" in its table, and its notes name the blocks that were simulated
 from the schematic. The worst case is taken over the five corners of the limits (tt; ss at 1.62 V,
@@ -58,6 +58,13 @@ tt, ss_hot and ss_cold.
 | start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 926 ns | 1319 ns (ss_cold) | extracted core, startup |
 | DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 9.5 dB | 12.9 dB (ff_hot) | extracted core, noise |
 | IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.9 dBm | +6.7 dBm (ss_cold) | extracted core, iip3 |
+| model against the transistors, gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.44 dB | 0.65 dB (ss_hot) | model and extracted core, model |
+| model against the transistors, 0.2 to 2 GHz at both V_CTL extremes | at most 1 dB | 0.46 dB | 0.67 dB (ss_cold) | model and extracted core, model |
+| six table codes on the transistors, against the request | at most 1.22 dB | 0.42 dB | | extracted core, model |
+| failed checks of the controller's bench around the model (103 requests) | 0 | 0 | | model, logic |
+| controller outputs unknown after reset | 0 | 0 | | Icarus, logic_reset |
+| controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.91 ns, 0.116 ns | | routed, flow |
+| controller routing and antenna violations | 0 | 0 | | routed, flow |
 | OTA current, maximum over minimum V_CTL | at least 3 | 3.46 | | extracted core, technique |
 | quad current change over the V_CTL range | at most 15% | 3.3% | | extracted core, technique |
 | IF common-mode change over the V_CTL range | at most 10 mV | 0.75 mV | | extracted core, technique |
@@ -130,7 +137,9 @@ make test    # runs the tests of the measurement scripts
 
 `signoff` is the project's sign-off tool, and the project needs it to run any bench and to check the
 layouts. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, which is the state of the whole mixer in this revision. The
+that failed is on the pending list. Both configurations give SIGNOFF PASS in this revision, and the
+findings that are still open (aims and crossings beyond the limits' corners) stand in
+`signoff/pending` as the project's own rows. The
 layouts also need Magic, Netgen and KLayout, and `make pictures` needs KLayout's Python
 (`$PYTHON_EXE`).
 
