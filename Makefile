@@ -4,8 +4,9 @@ CONFIG := signoff/wanvgm.toml
 BENCH ?= mix
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+RUN ?= build/signoff/wanvgm
 
-.PHONY: all deps test sim mix layout pictures signoff pending plots crossings clean model model-card surface tables logic logic-test flattening flow
+.PHONY: all deps test sim mix layout pictures signoff pending plots datasheet crossings clean model model-card surface tables logic logic-test flattening flow
 
 all: test model logic layout signoff
 
@@ -93,10 +94,14 @@ clean:
 pictures: layout
 	$(PYTHON_EXE) doc/layout_plots.py
 
-# README curves from the last sign-off run
+# README and datasheet curves from the last sign-off run
 plots:
 	python3 -m pip install -q matplotlib
-	python3 doc/plots.py
+	python3 doc/plots.py $(RUN)
+
+# datasheet tables from the last sign-off runs of the mixer and the drawn core
+datasheet: deps
+	python3 doc/datasheet_table.py $(RUN) --core build/signoff/wanvgm_core
 
 # the shortest bench of each block at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high

@@ -1,10 +1,6 @@
-"""Draw the README curves from a finished sign-off run.
+"""Curves of the README and the datasheet from a sign-off run."""
 
-Run from the project root after `make signoff`:
-    python3 doc/plots.py [build/signoff/wanvgm]
-It writes doc/gain_vs_frequency.png and doc/if_output.png, both from runs with the OTA and quad extracted.
-"""
-
+import argparse
 import sys
 from pathlib import Path
 
@@ -15,18 +11,19 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.post import gain_of  # noqa: E402
-from meas.waves import read_table  # noqa: E402
+from meas.waves import MeasureError, read_table  # noqa: E402
+import datasheet_plots as datasheet  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
 
-def gain_curves(run, out):
+def gain_curves(run, out, corners=CORNERS):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
-    for corner in CORNERS:
+    for corner in corners:
         folder = run / "spec" / "flat" / corner
         files = sorted(folder.glob("flat_*.txt"), key=lambda path: float(path.stem.split("_")[1]))
         if not files:
-            raise SystemExit(f"no flat runs in {folder}")
+            raise datasheet.PlotError(f"no flat runs in {folder}")
         frequency = [float(path.stem.split("_")[1]) / 1e9 for path in files]
         gain = [gain_of(path, path.with_suffix(".stim"))[0] for path in files]
         axes.plot(frequency, gain, marker="o", markersize=3, label=corner)
@@ -57,8 +54,41 @@ def if_output(run, out):
     print(f"wrote {out / 'if_output.png'}")
 
 
+CURVES = {
+    "gain_vs_frequency": lambda run, out, corners: gain_curves(run, out, corners),
+    "if_output": lambda run, out, corners: if_output(run, out),
+    "gain_vs_vctl": lambda run, out, corners: datasheet.gain_vctl(run, out, corners),
+    "flattening": lambda run, out, corners: datasheet.flattening(out),
+    "two_tone": lambda run, out, corners: datasheet.two_tone(run, out),
+    "offset_spread": lambda run, out, corners: datasheet.offset_spread(
+        run, out, [corner for corner in datasheet.OFFSET_CORNERS if corner in corners]),
+    "cmfb_loop": lambda run, out, corners: datasheet.cmfb_loop(run, out),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/plots.py", description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/wanvgm", help="sign-off run folder")
+    parser.add_argument("--only", help="some curves, with commas between them: " + ", ".join(CURVES))
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the corner curves, for a partial run")
+    parser.add_argument("--out", default=str(Path(__file__).parent), help="folder of the PNGs")
+    args = parser.parse_args(argv)
+    names = args.only.split(",") if args.only else list(CURVES)
+    if unknown := [name for name in names if name not in CURVES]:
+        parser.error(f"no curve {', '.join(unknown)}")
+    run, out = Path(args.run), Path(args.out)
+    if not (run / "spec").is_dir():
+        print(f"error: {run} holds no sign-off run (no spec folder)", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"drawing {name}")
+        try:
+            CURVES[name](run, out, args.corners.split(","))
+        except (datasheet.PlotError, MeasureError, ValueError) as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
 if __name__ == "__main__":
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/wanvgm")
-    out = Path(__file__).parent
-    gain_curves(run, out)
-    if_output(run, out)
+    sys.exit(main())

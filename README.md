@@ -99,7 +99,9 @@ The gain against RF frequency at each corner and the IF output of the mix run at
 
 ![IF output](doc/if_output.png)
 
-Every figure not met yet stands in `signoff/pending`, which CI prints.
+Every figure not met yet stands in `signoff/pending`, which CI prints. The
+[Wanvgm datasheet](doc/datasheet.md) gives the same results for an integrator, with the use of the
+gain control, the controller and the model, and more curves.
 
 ## Model and gain controller
 
@@ -152,7 +154,8 @@ Other targets:
 | `make signoff` | every row at every corner with the mismatch samples, then the drawn core alone |
 | `make pictures` | the two layout pictures above, from the built GDS |
 | `make pending` | the open items |
-| `make plots` | the two curves above, from the last sign-off run (installs matplotlib) |
+| `make plots` | the curves above and the datasheet's, from the last sign-off run (installs matplotlib) |
+| `make datasheet` | the datasheet's tables, from the last sign-off runs of the mixer and the drawn core |
 | `make model` | the Verilog-A model compiled into `build/wanvgm.osdi` |
 | `make model-card`, `make surface`, `make tables` | the tt model card from the model bench, the model's gain surface, and the controller's tables from it (each committed) |
 | `make flattening` | the model's gain over the band before and after the table's flattening, recorded in `doc/records/flattening_tt.csv` |
@@ -194,9 +197,9 @@ gate line down.
 | `layout/` | one Magic script per drawn cell (ota, quad), which places the kit's device generators and wires them, and the finger merger for the extraction |
 | `benches/` | ngspice decks, one per bench, the shared stimulus file and the core netlist for held-LO runs |
 | `meas/` | Python measurements that a meas line cannot make: Fourier over whole periods, the IIP3 fit, Tian's loop gain and the phase margin |
-| `tests/` | pytest tests of `meas/` and of the finger merger, a test that holds `benches/core.spice` to the top cell, inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `meas/`, of the finger merger, of the table generator, the controller, the logic bench's parsing and the datasheet's table generator, a test that holds `benches/core.spice` to the top cell, inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `model/` | the Verilog-A model, its bench with the block-run decks and fits, the tt card, the gain surface, and the table generator |
 | `logic/` | the gain controller, its generated tables, its logic bench and the reset test |
 | `flow/` | the OpenROAD flow of the controller: configuration, constraints and the script that prints its figures |
 | `signoff/` | the configurations of the whole mixer and of the drawn core, their locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the curves and the layout pictures with their scripts |
+| `doc/` | the datasheet with its table generator, the design review table, the design notes, the curves and the layout pictures with their scripts, and `records/` for sweeps that CI does not run |

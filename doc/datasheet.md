@@ -1,0 +1,410 @@
+# Wanvgm datasheet
+
+Wanvgm is a variable-gain, double-balanced downconverter mixer for SKY130, built from the 1.8 V
+devices. It takes RF from 0.2 to 2 GHz with a square high-side LO at RF plus 110 MHz, and it delivers
+a 110 MHz IF into a next stage of 2 kOhm and 1 pF, both differential. You set the gain continuously
+with V_CTL and in one step of about 6 dB with the mode input hi. The IF common mode, the quad current
+and the IF DC offset stay put as you move the gain.
+
+The RF transconductor is a pfet OTA whose input pair works in triode, so its gm is beta times V_SD,
+and V_CTL sets V_SD through a diode copy of the cascode. The OTA current folds into the sources of an
+nfet quad whose own current is fixed. The folding sinks carry the quad current plus a copy of the OTA
+current, which a replica biased at the same V_CTL provides, so the quad and the IF load see the same
+DC currents at every gain setting.
+
+A gain controller (`gainctl`, SystemVerilog) turns a gain request in 1/8 dB and an RF band code into
+a mode and a V_CTL code, from tables that flatten the gain over the RF band. A Verilog-A model
+(`wanvgm_va`) with the same pins stands in for the transistors in your system bench.
+
+## Block diagram
+
+```
+ vdd ─┬─────────────────────────────┬───────────────────────────────────┐
+      │                             │                                   │
+ ctl ─┼─► bias: V_CTL diode ─► vcg  ifload  M11, M12 pfet loads ◄── cmfb ◄── ifp, ifn
+      │                             │  low mode: M13, M14 switch R_lo + C_lo
+ rfp ─C─► ota  M1, M2 triode pair   │
+ rfn ─C─►      M3, M4 cascodes (vcg)├──► ifp, ifn ──► next stage 2 kOhm ∥ 1 pF
+      │        C5, C6 cross-coupled │
+      │         │ oxp, oxn          quad  M7..M10 ◄──C── lobuf ◄── lop, lon
+      │    lpk  series L, Q = 8     │
+      │         │ fp, fn ───────────┤
+      │    sink  I_Q/2 + 8 I_rep ◄── repfollow (vbr), fixfollow (vbq)
+ vss ─┴─── bias: iref mirrors, replica of M1 and M3 on vcg, V_RFB (hvt diode), V_LOB, V_CM
+```
+
+The OTA and the quad form the drawn core. The peaking coil (lpk) is a model of a 4 nH inductor with a Q of 8,
+damped by a kit resistor, and it is placed outside the drawn core. The LO buffer (lobuf), the IF load
+(ifload), the common-mode loop (cmfb), the sinks, the two sink-line followers and the bias are
+schematics with junction areas and estimated wire loads.
+
+## Ports
+
+The top cell is `wanvgm` in `cells/wanvgm.spice`, with its ports in this order.
+
+| Port | Kind | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground, also the substrate |
+| rfp, rfn | RF input | 0.2 to 2 GHz, AC-coupled on chip (8 pF), gates biased inside |
+| lop, lon | LO input | square wave at RF plus 110 MHz, AC-coupled on chip |
+| ifp, ifn | IF output | 110 MHz, DC-coupled, common mode held near VDD - 0.65 V |
+| ctl | control | held at VDD - V_CTL by a source referred to vdd, which supplies about 20 uA into the cell |
+| hi | logic | VDD selects the high-gain mode, vss the low-gain mode |
+| iref | bias | 50 uA sunk into the cell from a source tied to vdd |
+
+## Operating conditions
+
+Every figure of this datasheet was simulated with the drive and load below. The values are kept once
+in `benches/stimulus.spice`.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| RF source | 50 Ohm per side, differential |
+| LO source | square wave, 0.6 V p-p EMF per side through 50 Ohm, 40 ps 10-90% edges |
+| LO frequency | 0.31 to 2.11 GHz (high-side, RF plus 110 MHz) |
+| IF load | 2 kOhm and 1 pF, differential |
+| V_CTL | 0.02 V (lowest gain) to 0.32 V (highest gain), the same range at every corner |
+| Bias reference | 50 uA into iref |
+
+The sign-off holds every row at the five corners below. The offset rows are run over 30 fixed-seed
+mismatch samples at tt, ss_hot and ss_cold.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| ff_cold | ff | 1.98 V | -40 C | low |
+
+The sign-off corners do not hold every crossing of the supply and temperature ranges. Four crossings
+were run once with `make crossings`, and at ff, 85 C and 1.62 V the gain falls below 12 dB. That miss
+is listed among the open items below as `crossing_gain`, with its figures.
+
+## Performance
+
+Conversion gain is the differential IF voltage at 110 MHz over the differential RF voltage at the rfp
+and rfn pins, with the IF loaded as above. Input power in dBm refers the differential pin voltage to
+100 Ohm, and the IIP3 is given per tone.
+
+In every run of the sign-off the OTA and the quad are simulated from their extraction (Magic, wiring
+capacitance only, with the parallel fingers merged), and every other block from its schematic. signoff
+labels such a mixed run "on the schematic", and the table below calls it "extracted core". Typical is
+the value at tt. Worst is the value nearest the limit over the corners (and samples) of the row, with
+the place where it was found, and for a row with no limit it is the range of the values. The offset
+rows are the mean plus and minus 3 sigma of the samples, so the figure nearest the limit is
+abs(mean) + 3 sigma.
+
+<!-- begin signoff table, generated by doc/datasheet_table.py: do not edit -->
+The table below was made by doc/datasheet_table.py from the sign-off run in `build/signoff/wanvgm` of revision 8c385c2, run in a clean clone.
+
+| Row | What it is | Limit | Typical (tt) | Worst | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `mix_tt` | whole mixer in one transient: RF 1.00 GHz to IF 110 MHz, high mode, maximum V_CTL, at typical | at least 12 dB | 17.11 dB | 17.11 dB (tt) | extracted core | mix | met |
+| `mix` | whole mixer in one transient: RF 1.00 GHz to IF 110 MHz, high mode, maximum V_CTL, every corner | at least 12 dB | 17.11 dB | 12.61 dB (ff_hot) | extracted core | mix | met |
+| `gain_1g` | conversion gain at 1 GHz, high mode, maximum V_CTL (extracted core) | at least 12 dB | 17.11 dB | 12.61 dB (ff_hot) | extracted core | gain | met |
+| `span` | gain at 1 GHz, high mode at maximum V_CTL less low mode at minimum V_CTL (extracted core) | at least 14 dB | 22.71 dB | 19.89 dB (ff_hot) | extracted core | gain | met |
+| `overlap` | low mode at maximum V_CTL less high mode at minimum V_CTL, at 1 GHz (extracted core) | at least 1 dB | 11.2 dB | 7.677 dB (ff_hot) | extracted core | gain | met |
+| `flat` | largest \|G(f) - G(0.5 GHz)\| from 0.2 to 2 GHz, high mode, maximum V_CTL (extracted core) | at most 3 dB | 0.7161 dB | 1.401 dB (ss_hot) | extracted core | flat | met |
+| `iip3` | IIP3 at maximum gain, tones at 1.00 and 1.01 GHz, per tone, 100 Ohm differential reference | at least -2 dBm | 1.422 dBm | -1.453 dBm (ss_cold) | extracted core | iip3 | met |
+| `offset_max` | differential IF DC offset, untrimmed, high mode, maximum V_CTL: \|mean\| + 3 sigma (extracted core); mean ± 3 sigma of 30 mismatch samples | -40 to 40 mV | -20.95 mV (mean - 3 sigma) | -22.66 mV (ss_cold, mean - 3 sigma) | extracted core | offset | met |
+| `offset_min` | differential IF DC offset, untrimmed, high mode, minimum V_CTL: \|mean\| + 3 sigma (extracted core); mean ± 3 sigma of 30 mismatch samples | -40 to 40 mV | -20.36 mV (mean - 3 sigma) | -22.16 mV (ss_cold, mean - 3 sigma) | extracted core | offset | met |
+| `offset_shift` | change of the IF DC offset between the V_CTL extremes in high mode, in every sample (extracted core); every one of 30 mismatch samples | -10 to 10 mV | 0.6487 mV (sample 1) | 0.6487 mV (tt, sample 1) | extracted core | offset | met |
+| `cmfb_pm` | phase margin of the IF common-mode loop, worst over both modes and the V_CTL extremes | at least 50 deg | 98.31 deg | 91.95 deg (ff_hot) | extracted core | cmfb | met |
+| `power` | total power from the supply, LO running, high mode, maximum V_CTL, bias reference included | at most 52 mW | 44.76 mW | 44.76 mW (tt) | extracted core | power | met |
+| `startup` | from the supply reaching 90% to the IF common mode and supply current settled, LO running | at most 2000 ns | 925.8 ns | 1319 ns (ss_cold) | extracted core | startup | met |
+| `model` | largest \|model - transistors\| of the gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.4419 dB | 0.6487 dB (ss_hot) | model and extracted core | model | met |
+| `logic_bench` | failed checks of the self-checking gain-control bench around the mixer model | at most 0 | 0 | 0 (tt) | RTL around the model | logic | met |
+| `logic_reset` | outputs still unknown after reset, in Icarus | at most 0 | 0 | 0 (tt) | RTL in Icarus | logic_reset | met |
+| `logic_setup` | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns | 4.914 ns | 4.914 ns (tt) | routed gates, OpenROAD | flow | met |
+| `logic_hold` | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns | 0.1157 ns | 0.1157 ns (tt) | routed gates, OpenROAD | flow | met |
+| `logic_route` | DRC and antenna violations left in the routed logic | at most 0 | 0 | 0 (tt) | routed gates, OpenROAD | flow | met |
+| `ota_ratio` | OTA current at maximum over minimum V_CTL, high mode, LO held | at least 3 | 3.461 | 3.461 (tt) | extracted core | technique | met |
+| `quad_shift` | change of the quad current between the V_CTL extremes, the replica's budget | at most 15 % | 3.286 % | 3.286 % (tt) | extracted core | technique | met |
+| `cm_shift` | change of the IF common mode between the V_CTL extremes | at most 10 mV | 0.75 mV | 0.75 mV (tt) | extracted core | technique | met |
+| `cmfb_loop_gain` | low-frequency gain of the IF common-mode loop, worst of the twelve loop cases | at least 30 dB | 47.51 dB | 43.23 dB (ff_hot) | extracted core | cmfb | met |
+| `offset_drift` | largest change of an offset reading between the last two windows of 8 LO periods of its segment, in every sample; every one of 30 mismatch samples | -0.1 to 0.1 mV | 0.01851 mV (sample 24) | 0.02474 mV (ss_hot, sample 8) | extracted core | offset | met |
+| `gain_band` | lowest gain of the flat bench from 0.2 to 2 GHz, high mode, maximum V_CTL | at least 12 dB | 16.58 dB | 12.61 dB (ff_hot) | extracted core | flat | met |
+| `lo_edge` | slowest 10-90% edge at either quad gate at LO 2.11 GHz, whole mixer | at most 118 ps | 76.33 ps | 82.08 ps (ss_hot) | extracted core | flat | met |
+| `follower_rep_pm` | phase margin of the replica-mirror follower loop, broken at its gate line, worst of both V_CTL extremes | at least 50 deg | 85.72 deg | 84.29 deg (ss_cold) | extracted core | follower | met |
+| `follower_fix_pm` | phase margin of the fixed sink-line follower loop, broken at its gate line, worst of both V_CTL extremes | at least 50 deg | 88.59 deg | 88.21 deg (ss_cold) | extracted core | follower | met |
+| `model_band` | largest \|model - transistors\| of the gain from 0.2 to 2 GHz at both V_CTL extremes, high mode | at most 1 dB | 0.4581 dB | 0.6669 dB (ss_cold) | model and extracted core | model | met |
+| `model_conv` | the model's fitted folding-to-IF conversion at 1 GHz, maximum V_CTL, against 2/pi (kfold and the tanh commutation; the commutated folding nodes load the IF apart from it) | -4.5 to 0.5 dB | -1.613 dB | -3.439 dB (ff_hot) | model and extracted core | model | met |
+| `model_vsd` | V_SD of the input device at maximum V_CTL, from the model's OTA block run | 0.18 to 0.3 V | 0.2444 V | 0.2235 V (ss_hot) | model and extracted core | model | met |
+| `lo_conv` | folding current to IF current with the LO running, 1 GHz, maximum V_CTL, against 2/pi | at least -3.5 dB | -1.014 dB | -2.752 dB (ff_hot) | extracted core | lofold | met |
+| `table_match` | largest code difference between the committed tables and tables made afresh from this run's block runs | at most 1 | 1 | 1 (tt) | model and extracted core | model | met |
+| `table_transistors` | largest \|transistor gain - request\| of six committed table codes on the mixer with its extracted core: the table's stated 0.22 dB plus 1 dB | at most 1.22 dB | 0.4221 dB | 0.4221 dB (tt) | model and extracted core | model | met |
+
+The rows below are aims, printed by every run. They gate nothing.
+
+| Row | What it is | Limit | Typical (tt) | Worst | View | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `nf_dsb` | DSB noise figure at maximum gain, an estimate from .noise | at most 14 dB | 9.498 dB | 12.89 dB (ff_hot) | extracted core | noise | met |
+| `iip3_min` | IIP3 at the lowest gain setting, tones at 1.00 and 1.01 GHz | at least 5 dBm | 8.86 dBm | 6.684 dBm (ss_cold) | extracted core | iip3 | met |
+| `vsd_m1_max` | V_SD of the input device at maximum V_CTL | none | 0.2449 V | 0.2242 V (ss_hot) to 0.2449 V (tt) | extracted core | technique | measured |
+| `vsd_m1_min` | V_SD of the input device at minimum V_CTL | none | 0.04594 V | 0.0348 V (ss_cold) to 0.05256 V (ff_hot) | extracted core | technique | measured |
+| `fold_ratio_max` | folding current over gm1 times the gate voltage at 200 MHz, maximum V_CTL (gamma and losses) | none | 0.7043 | 0.508 (ff_hot) to 0.7534 (ss_cold) | extracted core | technique | measured |
+| `fold_ratio_min` | folding current over gm1 times the gate voltage at 200 MHz, minimum V_CTL | none | 0.4694 | 0.4061 (ff_hot) to 0.4694 (tt) | extracted core | technique | measured |
+| `cm_ripple` | peak IF common-mode ripple in the mix run, against the 0.07 V budget | at most 70 mV | 67.32 mV | 80.87 mV (ss_cold) | extracted core | mix | missed |
+| `if_swing` | per-side IF amplitude at -12 dBm, near the budgeted 1 dB point | none | 0.3755 V | 0.2279 V (ff_hot) to 0.4616 V (ff_cold) | extracted core | iip3 | measured |
+| `offset_low_mode` | IF DC offset in low mode at maximum V_CTL: \|mean\| + 3 sigma; mean ± 3 sigma of 30 mismatch samples | -40 to 40 mV | -20.97 mV (mean - 3 sigma) | -20.97 mV (tt, mean - 3 sigma) | extracted core | offset | met |
+| `offset_mode_step` | change of the IF DC offset from high to low mode, in every sample; every one of 30 mismatch samples | none | -0.06482 mV (sample 29) to 0.06114 mV (sample 9) | -0.06482 mV (tt, sample 29) to 0.06114 mV (tt, sample 9) | extracted core | offset | measured |
+| `pm_balanced` | common-mode loop phase margin with the quad balanced | at least 50 deg | 98.31 deg | 92.15 deg (ff_hot) | extracted core | cmfb | met |
+| `pm_held` | common-mode loop phase margin with the quad held in either state | at least 50 deg | 98.68 deg | 91.95 deg (ff_hot) | extracted core | cmfb | met |
+| `pm_step` | phase margin read from the overshoot of a common-mode current step, LO running (76 deg means no overshoot) | at least 50 deg | 72.3 deg | 71.21 deg (ss_hot) | extracted core | cmstep | met |
+| `rf_flat` | RF pins to quad current, largest deviation from 0.5 GHz over 0.2 to 2 GHz, LO held | at most 1 dB | 0.6658 dB | 2.266 dB (ff_cold) | extracted core | rfpath | missed |
+| `rf_peak` | RF pins to quad current, highest point below 4 GHz over the 0.5 GHz value, LO held | at most 2 dB | 0.737 dB | 2.9 dB (ff_cold) | extracted core | rfpath | missed |
+| `triode_margin` | V_DSsat less V_SD of the input device at maximum V_CTL | none | 0.00525 V | -0.0177 V (ss_cold) to 0.1153 V (ff_hot) | extracted core | technique | measured |
+| `probe_match` | current of the technique bench's probe finger times the finger count of M1 over half the OTA current, maximum V_CTL, as gm1 and V_DSsat are taken from that finger | 0.97 to 1.03 | 1 | 0.9885 (ss_cold) | extracted core | technique | met |
+| `follower_rep_step` | replica follower margin read from the overshoot of a 10 uA step into its gate line (76 deg means no overshoot) | at least 50 deg | 65.79 deg | 62.98 deg (ff_cold) | extracted core | followstep | met |
+| `follower_fix_step` | fixed follower margin read from the overshoot of a 10 uA step into its gate line (76 deg means no overshoot) | at least 50 deg | 72.87 deg | 72.87 deg (tt) | extracted core | followstep | met |
+| `gain_1g_aim` | conversion gain at 1 GHz, high mode, maximum V_CTL, with 1 dB of margin over the gain_1g row | at least 13 dB | 17.11 dB | 12.61 dB (ff_hot) | extracted core | gain | missed |
+| `table_err` | largest \|model gain - request\| of the committed tt tables with this corner's model | none | 0.04928 dB | 0.04928 dB (tt) to 4.597 dB (ff_hot) | model and extracted core | model | measured |
+
+These items of the pending list are still open:
+
+- `datasheet`: doc/datasheet.md with its sign-off table and curves is not written yet
+- `crossing_gain`: at the crossing ff, 85 C, 1.62 V the gain at 1 GHz is 11.0 dB and the lowest gain over the band 10.8 dB on the extracted core (make crossings, ff_hot_low) against 12 dB; attempts: a V_CTL range to 0.35 V (12.3 dB, schematic, but the input device left triode at tt), the wider pair with short sinks on the quad side and a 3 mA LO tail (13.0 dB, schematic, before the hvt gate bias), and the hvt gate bias with 120 cascode fingers (11.0 dB, extracted), whose larger overdrive at the fast corners costs the fold ratio
+- `triode_edge`: at maximum V_CTL the input device sits at the triode edge at the cold corners (triode_margin -0.018 V at ss_cold, 0.000 V at ff_cold, +0.005 V at tt, technique bench on the extracted core); attempts: a threshold-plus-resistor bias, four gate-bias diodes (L = 0.5 um, hvt 4.5 um, hvt 13.5 um kept, hvt L = 0.18 and 0.25 um), and 12% and 25% more hvt diode current, which met the edge only by cutting the gain at ff_hot to 12.2 and 11.7 dB
+- `iip3_crossing`: at the crossing ff, 85 C, 1.98 V with high resistors and capacitors (make crossings, ff_hot_passive_high) the IM3 rises only 1.4 and 2.2 dB per dB near the floor of the run, so the iip3 fit finds no value; the level-by-level extrapolations are -0.3, +3.6 and +5.7 dBm
+- `iip3_aim`: the IIP3 at maximum gain is -1.45 dBm at ss_cold (iip3 bench, extracted core) against the aim of -1 dBm; the row's -2 dBm is met; the cold corners carry 19 dB of gain, so the IF stage at 1.62 V sets the intercept there
+- `gain_aim`: the gain at 1 GHz on the extracted core is 12.6 dB at ff_hot (gain bench) against the aim of 13 dB (stretch row gain_1g_aim); the row's 12 dB is met
+- `vctl_step`: a step of V_CTL back to its maximum takes 200 to 270 ns to settle (offset bench, segment back), because only the 20 uA V_CTL diode pulls vcg down; a low-impedance vcg driver is not built yet
+- `rf_flat_budget`: the RF path from the pins to the quad current, LO held, deviates 2.27 dB from its 0.5 GHz value and peaks 2.90 dB below 4 GHz at ff_cold (stretch rows rf_flat and rf_peak, rfpath bench) against the plan's 1 dB and 2 dB, since the sinks moved to the quad side; the whole mixer's flatness row is met at every corner (1.40 dB at ss_hot, extracted core)
+- `cm_ripple`: the peak IF common-mode ripple of the mix run is 80.9 mV at ss_cold (stretch row cm_ripple) against the plan's 70 mV, since the sinks' drain capacitance sits on the quad side; the IIP3 row is met at ss_cold with -1.45 dBm
+<!-- end signoff table -->
+
+The gain against RF frequency at each corner, in high mode at maximum V_CTL, is drawn below from the
+flat bench of the sign-off run (extracted core).
+
+![gain against frequency](gain_vs_frequency.png)
+
+The IF output of the mix bench at tt, with RF at 1.00 GHz and -40 dBm, is drawn below from the same
+run.
+
+![IF output](if_output.png)
+
+## Linearity
+
+The IIP3 rows refer the differential pin voltage per tone to 100 Ohm differential, P = V^2 / (2 x
+100 Ohm), with V the peak differential voltage of one tone at rfp and rfn. A system budget usually
+counts the available power of the source instead. With 50 Ohm per side the source is 100 Ohm
+differential, and a differential EMF of peak E makes available E^2 / (8 x 100 Ohm). The input is a
+gate behind the on-chip coupling capacitor, so its impedance is high against 50 Ohm and the pins carry
+nearly all of the EMF. For the same tone the available power is therefore
+
+P_available = P_pin - 20 log10(V_pin / E) - 6.02 dB.
+
+The ratio V_pin / E is measured in each iip3 run at its lowest input level, where the input is linear,
+and the table below gives both figures. A matched 100 Ohm input would make the two equal. This input
+is not matched, so its available-power intercept lies about 6 dB below the pin figure.
+
+<!-- begin iip3 table, generated by doc/datasheet_table.py: do not edit -->
+| Corner | Case | IIP3, pin reference | Pin over EMF | IIP3, available power |
+|---|---|---|---|---|
+| tt | maximum gain | +1.42 dBm | -0.30 dB | -4.30 dBm |
+| tt | lowest gain | +8.86 dBm | -0.36 dB | +3.20 dBm |
+| ss_hot | maximum gain | +1.13 dBm | -0.31 dB | -4.58 dBm |
+| ss_hot | lowest gain | +10.77 dBm | -0.36 dB | +5.11 dBm |
+| ss_cold | maximum gain | -1.45 dBm | -0.30 dB | -7.17 dBm |
+| ss_cold | lowest gain | +6.68 dBm | -0.37 dB | +1.03 dBm |
+| ff_hot | maximum gain | -0.47 dBm | -0.32 dB | -6.17 dBm |
+| ff_hot | lowest gain | +11.88 dBm | -0.35 dB | +6.21 dBm |
+| ff_cold | maximum gain | +0.54 dBm | -0.30 dB | -5.18 dBm |
+| ff_cold | lowest gain | +7.52 dBm | -0.36 dB | +1.86 dBm |
+<!-- end iip3 table -->
+
+The iip3 bench fits the intercept from two tones at 1.00 and 1.01 GHz at three levels at maximum gain
+and four at the lowest gain, and it checks that IM3 rises 2.5 to 3.5 dB per dB between the levels it
+uses. At ff_hot and ff_cold the third-order terms of the triode input and the cascode cancel, so IM3
+rises faster than 3 dB per dB at maximum gain. The bench then reports the lowest extrapolation over
+the levels, which is a lower bound of the intercept. The spectrum below is one level of the iip3 run
+at tt.
+
+![two-tone spectrum](two_tone.png)
+
+Each stem is one 5 MHz bin of a Hann-windowed FFT over the last 200 ns, which holds whole periods of
+every product. The bins next to each tone are the window's own skirt.
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise
+figure is an estimate. The noise bench holds the quad in each of its two states through the LO
+buffer's output resistance and runs .noise at 110 MHz against a 100 Ohm differential source. A held
+quad passes the white noise of the RF path as the switching quad does, while the wanted sidebands
+carry 8 / pi^2 of the source noise, so the held figure is raised by 10 log10(pi^2 / 8), or 0.91 dB,
+to give the DSB figure. The worse of the two held states is reported as `nf_dsb`, a stretch row of
+the table above. The estimate leaves out the noise that the switching quad adds at its crossovers.
+
+## Using the gain control
+
+V_CTL runs from 0.02 V to 0.32 V, and higher V_CTL gives more gain. In high mode (hi at VDD) and in
+low mode (hi at vss) the gain sweeps the same way, and the low-mode branches lower the IF load for a
+step of about 6 dB. The two modes overlap by the `overlap` row of the table, the gain of low mode at
+maximum V_CTL less that of high mode at minimum V_CTL, so every gain inside the overlap can be reached
+in either mode. The curves below come from the model bench at each corner, with the transistors (OTA
+and quad extracted) and the model side by side.
+
+![gain against V_CTL](gain_vs_vctl.png)
+
+Change modes only inside the overlap, with V_CTL set for the same gain in the new mode. The low-mode
+branches are AC-coupled, so a change of mode leaves the DC load, the IF common mode and the offset in
+place (stretch row `offset_mode_step`). The offset also stays put as V_CTL moves (row `offset_shift`).
+The spread over the mismatch samples is drawn below.
+
+![offset over the mismatch samples](offset_spread.png)
+
+A step of V_CTL down to its minimum settles within about 100 ns. A step back up to its maximum takes
+200 to 270 ns, because only the 20 uA of the V_CTL diode pulls the cascode gate line down (offset
+bench, extracted core, listed as `vctl_step`). Allow this time before you rely on the new gain.
+
+The common-mode loop holds the IF common mode in both modes and at both ends of the V_CTL range, with
+the quad balanced or held in either state. Its loop gain at tt is drawn below.
+
+![common-mode loop gain](cmfb_loop.png)
+
+## Gain controller
+
+`gainctl` keeps one table of V_CTL codes for each mode over a grid of requested gain and RF frequency,
+and each table covers the whole overlap. For each request it chooses the mode first, with hysteresis
+inside the overlap, and then interpolates bilinearly in that mode's table only, along frequency at the
+two nearest gains and then along gain. It rounds once at the end. The code drives V_CTL through a
+VDD-referred converter that you provide, which must supply the 20 uA that flows into ctl.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | clock, constrained at 20 ns |
+| rst_n | input | 1 | asynchronous reset, active low |
+| req_valid | input | 1 | a request is taken at a rising clock edge while busy is low |
+| gain_req | input | 9, signed | requested gain in 1/8 dB (96 asks for 12 dB) |
+| band | input | 6 | RF band code, (f_RF - 200 MHz) / 50 MHz |
+| ctl_code | output | 9 | V_CTL code, V_CTL = V_CTL,min + code (V_CTL,max - V_CTL,min) / 511 |
+| hi | output | 1 | mode, to the hi pin |
+| busy | output | 1 | high while a request is interpolated |
+
+A request is taken at the rising edge at which req_valid is high and busy is low. busy then stays high
+for five clock cycles, and ctl_code and hi change together at the edge at which busy falls. A request
+that arrives while busy is high is dropped. After reset, ctl_code is 0 and hi is low, which is the
+lowest gain, and busy is low. A request below the low-mode table or above the high-mode table is
+clamped to the end of that table. The band code runs from 0 (200 MHz) to 36 (2 GHz), and higher codes
+read as 36.
+
+<!-- begin controller table, generated by doc/datasheet_table.py: do not edit -->
+From the committed tables in logic/gainctl_table.svh and the model bench of the sign-off run.
+
+| Parameter | Value |
+|---|---|
+| V_CTL code | 9 bits, 20 to 320 mV, 0.5871 mV a code |
+| Request | 9 bits signed, 1/8 dB a step |
+| Band code | 6 bits, 0 to 36, higher codes read as 36 |
+| Low-mode table | -5 to 11 dB, 10 columns |
+| High-mode table | 1 to 16 dB, 10 columns |
+| Change to high mode | request above 7.625 dB |
+| Change to low mode | request below 4.375 dB |
+| Stated accuracy at tt | 0.22 dB |
+
+| Corner | Largest \|model gain - request\| |
+|---|---|
+| tt | 0.04928 dB |
+| ss_hot | 3.644 dB |
+| ss_cold | 2.509 dB |
+| ff_hot | 4.597 dB |
+| ff_cold | 3.947 dB |
+<!-- end controller table -->
+
+The tables are a calibration at the typical corner. `make surface` runs the model with its tt
+parameters over a grid of V_CTL and RF frequency, and `make tables` turns that surface into
+`logic/gainctl_table.svh`. The stated accuracy is the interpolation's worst error over every band code
+and every 1/8 dB request, plus 0.15 dB for the surface grid, both against the tt model. At the other
+corners the model bench runs the committed tables with that corner's model, and the table above gives
+the largest error that it prints (stretch row `table_err`). At tt six codes of the tables are also run
+on the transistors (row `table_transistors`), and tables made afresh from the run's own block runs are
+compared with the committed ones (row `table_match`). The controller does not track the corner, so
+outside tt the gain that a request gives moves with the process, supply and temperature by about that
+error.
+
+The curves below show the flattening on the model at tt. The dashed lines hold V_CTL at the code that
+the table gives at 1 GHz, and the solid lines take the code of each band.
+
+![flattening](flattening.png)
+
+They come from `make flattening`, which writes `doc/records/flattening_tt.csv`.
+
+## Layout
+
+The OTA and the quad are drawn in Magic from the kit's device generators. The OTA's input pair and
+cascodes sit in four interdigitated rows, input rows outside and cascode rows inside, in groups of
+four fingers with dummies at the row ends. The coupling and cross-coupled capacitors sit on both
+sides, mirrored about the pair. The quad is two rows of four groups in a common centroid (ABCD over
+DCBA, the second row turned through 180 degrees), with dummies at the row ends and a substrate ring.
+
+![OTA layout](layout_ota.png)
+
+![quad layout](layout_quad.png)
+
+The drawn core is also signed off alone by `signoff run signoff/wanvgm_core.toml` (DRC, LVS, the
+extraction, and one row for each cell at tt, ss_hot and ff_cold). The wiring capacitance is the total
+that Magic extracts in the cell.
+
+<!-- begin core table, generated by doc/datasheet_table.py: do not edit -->
+From the drawn-core run in `build/signoff/wanvgm_core` of revision 8c385c2, run in a clean clone.
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| ota | 32489 um2 | 3707 fF | pass: no violation | pass: 12 devices and 8 ports match |
+| quad | 326.9 um2 | 71.44 fF | pass: no violation | pass: 4 devices and 7 ports match |
+
+| Row | What it is | Limit | Typical (tt) | Worst |
+|---|---|---|---|---|
+| `ota_gm` | drawn OTA alone: differential transconductance from its RF pins to its cascode drains at 1 GHz, maximum V_CTL, drains held at the folding-node voltage | at least 15 mS | 33.43 mS | 25.78 mS (ss_hot) |
+| `quad_conv` | drawn quad alone: IF current at 110 MHz over the RF current into its folding nodes at 1 GHz, as a share of the ideal 2/pi, LO 1.11 GHz through the LO buffer, IF held at its common mode | at least 0.75 | 0.9945 | 0.9931 (ss_hot) |
+<!-- end core table -->
+
+## Model
+
+The Verilog-A model `wanvgm_va` (`model/wanvgm.va`) holds the gain against V_CTL and mode, with the
+cascode's share of the input current in its equations, a resonant second-order RF response, an
+LO-frequency-dependent conversion, the IF load of each mode, a cubic term and an output offset. It
+commutates with tanh of the low-passed LO voltage, because OpenVAF compiles only continuous-time
+models. Its pins are those of the top cell, in the same order.
+
+Build it with `make model`, which compiles `build/wanvgm.osdi` with OpenVAF. `model/wanvgm_tt.model`
+holds the parameters at tt as a `.model wvm wanvgm_va` card. It is generated by the model bench from
+its block runs (`make model-card`), and every run of the model bench writes the card of its own corner
+(`spec/model/CORNER/wanvgm_CORNER.model` in the run folder). A system bench loads the model as below.
+
+```
+.include model/wanvgm_tt.model
+nmix vdd 0 rfp rfn lop lon ifp ifn ctl hi iref wvm
+
+.control
+pre_osdi build/wanvgm.osdi
+.endc
+```
+
+Drive the pins as the transistors are driven (see Operating conditions). The model agrees with the
+transistors within the rows `model` (gain at 1 GHz against V_CTL, both modes) and `model_band` (gain
+from 0.2 to 2 GHz at both V_CTL extremes, high mode), each with the parameters of its own corner.
+
+The model bench does not fit the cubic term (aip3), the offset (vos) or the supply current (idd), so
+the card leaves them at their defaults. The default aip3 of 0.27 V is an intercept of about -4.4 dBm
+per tone in the pin reference, below the transistors' figure, and the default offset is zero. The
+model carries no noise. Use the transistors, or the figures of this datasheet, for linearity, offset
+and noise.
+
+## Regenerating this datasheet
+
+The tables and curves come from one sign-off run. After `make signoff`, run
+
+```
+make datasheet    # python3 doc/datasheet_table.py build/signoff/wanvgm --core build/signoff/wanvgm_core
+make plots        # python3 doc/plots.py build/signoff/wanvgm
+```
+
+The first command rewrites the tables between their markers in this file, and the second redraws the
+curves from the run and from `doc/records/flattening_tt.csv`. Give another run folder with
+`RUN=FOLDER`. Both stop with an error when a run file is missing, and a row that the run did not
+measure is printed as missing.
