@@ -166,7 +166,6 @@ The rows below are aims, printed by every run. They gate nothing.
 
 These items of the pending list are still open:
 
-- `datasheet`: doc/datasheet.md with its sign-off table and curves is not written yet
 - `crossing_gain`: at the crossing ff, 85 C, 1.62 V the gain at 1 GHz is 11.0 dB and the lowest gain over the band 10.8 dB on the extracted core (make crossings, ff_hot_low) against 12 dB; attempts: a V_CTL range to 0.35 V (12.3 dB, schematic, but the input device left triode at tt), the wider pair with short sinks on the quad side and a 3 mA LO tail (13.0 dB, schematic, before the hvt gate bias), and the hvt gate bias with 120 cascode fingers (11.0 dB, extracted), whose larger overdrive at the fast corners costs the fold ratio
 - `triode_edge`: at maximum V_CTL the input device sits at the triode edge at the cold corners (triode_margin -0.018 V at ss_cold, 0.000 V at ff_cold, +0.005 V at tt, technique bench on the extracted core); attempts: a threshold-plus-resistor bias, four gate-bias diodes (L = 0.5 um, hvt 4.5 um, hvt 13.5 um kept, hvt L = 0.18 and 0.25 um), and 12% and 25% more hvt diode current, which met the edge only by cutting the gain at ff_hot to 12.2 and 11.7 dB
 - `iip3_crossing`: at the crossing ff, 85 C, 1.98 V with high resistors and capacitors (make crossings, ff_hot_passive_high) the IM3 rises only 1.4 and 2.2 dB per dB near the floor of the run, so the iip3 fit finds no value; the level-by-level extrapolations are -0.3, +3.6 and +5.7 dBm
