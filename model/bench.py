@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.post import FLAT_POINTS_GHZ, report
+from meas.post import FLAT_POINTS_GHZ, IF_PERIODS, IF_POINTS_PER_PERIOD, report
 from meas.waves import MeasureError, average, read_table, tone
 
 from . import fit
 from . import tables as generator
 from .surface import as_recorded, surface
-from .runs import OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut
+from .runs import OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut, stimulus_value
 
 OTA_POINTS = [round(0.02 + 0.025 * step, 4) for step in range(13)]
 COMPARE_POINTS = (0.02, 0.05, 0.09, 0.14, 0.20, 0.26, 0.32)
@@ -22,16 +22,6 @@ CONV_AMPLITUDE = 0.1e-3
 NORTON_POINTS_GHZ = (0.2, 0.7, 1.4, 2.0)
 CLO_IN = 0.3e-12
 F_COMPARE = 1e9
-IF_POINTS_PER_PERIOD = 1280
-
-
-def stimulus_value(name):
-    for line in (ROOT / "benches" / "stimulus.spice").read_text().splitlines():
-        for word in line.split()[1:] if line.startswith(".param") else []:
-            key, _, value = word.partition("=")
-            if key == name:
-                return float(value)
-    raise RunError(f"stimulus.spice sets no {name}")
 
 
 def complex_columns(path, first, second):
@@ -82,7 +72,7 @@ def ota_lines(extremes, fold):
 def if_phasor(workspace, name, signal):
     wave = read_table(workspace.folder / name)
     # a fine grid keeps the LO harmonics of the held IF currents from folding onto the IF
-    value = tone(wave["time"], signal(wave), fit.F_IF, wave["time"][-1], 3, IF_POINTS_PER_PERIOD)
+    value = tone(wave["time"], signal(wave), fit.F_IF, wave["time"][-1], IF_PERIODS, IF_POINTS_PER_PERIOD)
     return value / CONV_AMPLITUDE, wave
 
 

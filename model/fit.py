@@ -5,13 +5,18 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-R_SOURCE = 50.0
-R_NEXT = 2e3
-C_NEXT = 1e-12
-F_IF = 110e6
+from .runs import stimulus_value
+
+# drive and load of the benches, differential LO amplitude lo_pp
+R_SOURCE = stimulus_value("r_source")
+R_NEXT = stimulus_value("r_next")
+C_NEXT = stimulus_value("c_next")
+F_IF = stimulus_value("f_if")
+LO_SWING = stimulus_value("lo_pp")
+LO_RAMP = stimulus_value("lo_ramp")
+
+# C_lo of the ifload cell, 20 pF a side in series
 C_LO = 10e-12
-LO_SWING = 0.6
-LO_RAMP = 50e-12
 
 
 class FitError(RuntimeError):

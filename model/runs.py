@@ -23,6 +23,23 @@ class RunError(RuntimeError):
     pass
 
 
+SUFFIXES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def stimulus_value(name):
+    """A plain number set by a .param line of the stimulus file, with SPICE's scale suffixes."""
+    for line in STIMULUS.read_text().splitlines():
+        for word in line.split()[1:] if line.startswith(".param") else []:
+            key, _, value = word.partition("=")
+            if key != name:
+                continue
+            match = re.fullmatch(r"([-+0-9.e]+)(meg|[gkmunpf])?", value.lower())
+            if not match:
+                raise RunError(f"stimulus.spice: {name} = {value} is not a plain number")
+            return float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
+    raise RunError(f"stimulus.spice sets no {name}")
+
+
 def strip_includes(path):
     return "".join(line for line in Path(path).read_text().splitlines(keepends=True) if not line.lower().startswith(".include"))
 
