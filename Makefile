@@ -104,6 +104,6 @@ datasheet: deps
 	python3 doc/datasheet_table.py $(RUN) --core build/signoff/wanvgm_core
 
 # the shortest bench of each block at the crossings of the specification's ranges (outside CI)
-CROSSINGS := ff_hot_low,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high
+CROSSINGS := ff_hot_high,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high
 crossings: deps
 	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique --corner $(CROSSINGS) -j $(JOBS)

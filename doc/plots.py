@@ -14,7 +14,7 @@ from meas.post import gain_of  # noqa: E402
 from meas.waves import MeasureError, read_table  # noqa: E402
 import datasheet_plots as datasheet  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot_low", "ff_cold")
 
 
 def gain_curves(run, out, corners=CORNERS):

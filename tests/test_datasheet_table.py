@@ -50,7 +50,7 @@ def test_typical_and_worst(tmp_path):
     row = table_row(text, "gain_1g")
     assert row[2] == "at least 12 dB"
     assert row[3] == "17 dB"
-    assert row[4] == "12.4 dB (ff_hot)"
+    assert row[4] == "12.4 dB (ff_hot_low)"
     assert row[5] == "schematic"
     assert row[6] == "gain"
     assert row[7].startswith("met, not run at")
@@ -74,7 +74,7 @@ def test_worst_in_both_orders(tmp_path):
     swapped.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
     forward = table_row(build(tmp_path / "forward"), "gain_1g")
     backward = table_row(build(tmp_path / "backward", make_run(tmp_path / "backward_run", swapped)), "gain_1g")
-    assert forward[4] == backward[4] == "12.4 dB (ff_hot)"
+    assert forward[4] == backward[4] == "12.4 dB (ff_hot_low)"
 
 
 def test_samples(tmp_path):
@@ -110,7 +110,7 @@ def test_stretch_rows_stand_apart(tmp_path):
     ripple = table_row(text, "cm_ripple")
     assert ripple[3] == "67 mV" and ripple[4] == "81 mV (ss_cold)" and ripple[7].startswith("missed")
     vsd = table_row(text, "vsd_m1_max")
-    assert vsd[4] == "0.224 V (ss_hot) to 0.26 V (ff_hot)"
+    assert vsd[4] == "0.224 V (ss_hot) to 0.26 V (ff_hot_low)"
     assert vsd[7].startswith("measured")
 
 
