@@ -1,7 +1,7 @@
 * Core with the quad held through the LO buffer's output resistance
 .include core.spice
 
-xcore vdd vdd_ota vdd_load 0 rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load core
+xcore vdd vdd_ota vdd_load 0 rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load vcg_drive vcg_load core
 
 * ammeters on the OTA and load supplies and in the folding path
 vota vdd vdd_ota dc 0
@@ -14,6 +14,10 @@ vbrprobe vbr_drive vbr_load dc 0 ac 0
 ibrprobe 0 vbr_drive dc 0 ac 0
 vbqprobe vbq_drive vbq_load dc 0 ac 0
 ibqprobe 0 vbq_drive dc 0 ac 0
+
+* cascode gate line, closed by a Tian probe
+vcgprobe vcg_drive vcg_load dc 0 ac 0
+icgprobe 0 vcg_drive dc 0 ac 0
 
 * quad gate drive, set from the operating point of vlob by the control block
 vlp lp_drive 0 dc 0.9

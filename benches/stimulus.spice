@@ -1,7 +1,7 @@
 * Wanvgm stimulus
 
 * gain control, V_CTL below vdd
-.param vctl_max=0.32 vctl_min=0.02
+.param vctl_max=0.42 vctl_min=0.04
 
 * frequencies
 .param f_rf=1.0g f_if=110meg f_lo={f_rf+f_if}

@@ -1,6 +1,6 @@
 * Bias and replica
 
-.subckt bias vdd vss iref ctl vcg vrfb vlob vcm vbn vbp vc rr
+.subckt bias vdd vss iref vcg vrfb vlob vcm vbn vbp vc rr sr ct
 
 * Reference diode, 50 uA at 12.5 uA/um
 xm0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,12 +14,6 @@ xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=
 xmpl vbl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmnl vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
-* V_CTL diode, one 10 um cascode finger at 20 uA
-* 2 uA/um matches the cascode at minimum V_CTL. At the maximum the cascode runs at about 6 uA/um and
-* V_SD1 sits about 0.08 V below V_CTL, which the V_CTL range of 0.02 to 0.32 V takes up.
-xmpc vcg vcg ctl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnc vcg vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-
 * Input-pair gate bias, three hvt fingers of the input size at 120 uA
 * The hvt threshold rises faster than the input device's as the temperature falls, so the input
 * overdrive rises when cold. That lifts M1's triode margin at maximum V_CTL at ff_cold from -0.09 V
@@ -28,14 +22,24 @@ xmpr vrfb vrfb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 nf=3 ad=2.61 as
 xmnr vrfb vbl vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Replica half-OTA, 1/8 of M1 and M3 with the same fingers
+* The V_CTL amplifier holds sr at vdd - V_CTL, so V_SD of M1 follows V_CTL.
 xmr1 sr vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=10.44 as=11.6 pd=76.6 ps=85.2
 xmr3 rr vcg sr vdd sky130_fd_pr__pfet_01v8 w=150 l=0.18 nf=15 ad=21.75 as=21.75 pd=154 ps=154
+
+* Clamp top at the triode edge of M1
+* One M1 finger at vrfb over seven more, a stacked replica as in a high-swing cascode bias:
+* V_SD of the top finger settles a fixed share of its overdrive below its saturation edge, so the
+* clamp follows the gate bias at every corner. The lvt device holds the lower fingers' drain about
+* 0.3 V below ct, since their DIBL at a full V_SD would move ct by tens of mV with the supply.
+xmx ct vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmf df vrfb ct ct sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 nf=7 ad=4.57 as=4.57 pd=33.74 ps=33.74
+xmh vss vrfb df vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * Follower gate line, 50 uA in a copy of the follower devices over about 6 kOhm
 * rr and rq then sit near 0.3 V, the designed folding-node voltage.
 xmpx vc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmnx vc vc vx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrx vx vss vss sky130_fd_pr__res_high_po w=1 l=18.5
+xrx vx vss vss sky130_fd_pr__res_high_po w=1 l=24
 
 * V_LOB generator, 0.25 V plus a quad switch V_GS
 * One vbn unit, 50 uA

@@ -1,5 +1,6 @@
 * Wanvgm variable-gain downconverter
 .include bias.spice
+.include vamp.spice
 .include ota.spice
 .include lpk.spice
 .include repfollow.spice
@@ -11,7 +12,8 @@
 .include cmfb.spice
 
 .subckt wanvgm vdd vss rfp rfn lop lon ifp ifn ctl hi iref
-xbias vdd vss iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xbias vdd vss iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xvamp vdd vss ctl ct sr vbn vbp vcg vamp
 xrepf vdd vss vbp vc rr vbr vbr repfollow
 xfixf vdd vss vbp vc vbq vbq fixfollow
 xota vdd vss rfp rfn vrfb vcg oxp oxn ota

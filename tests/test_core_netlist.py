@@ -23,6 +23,8 @@ SPLITS = {
     "vbr_load": "vbr",
     "vbq_drive": "vbq",
     "vbq_load": "vbq",
+    "vcg_drive": "vcg",
+    "vcg_load": "vcg",
 }
 
 # top-cell instances that the core leaves to the bench
@@ -111,7 +113,7 @@ def rename_cell(line):
     ("xsink", swap_nets, "xsink is on"),
     ("xquad", lambda line: "", "xquad is missing"),
     ("xload", rename_cell, "xload is a ifload_copy"),
-    ("xota", lambda line: line.replace(" vcg ", " ctl "), "xota is on"),
+    ("xota", lambda line: line.replace(" vcg_load ", " ctl "), "xota is on"),
 ])
 def test_mutated_core_fails(instance, change, expected):
     print(f"mutating {instance}")

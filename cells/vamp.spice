@@ -1,0 +1,41 @@
+* V_CTL amplifier
+
+.subckt vamp vdd vss ctl ct sr vbn vbp out
+
+* Pull-up, about 2 MOhm
+* An open ctl pin sits at vdd, which is the lowest gain. Through a 10 kOhm driver it moves V_CTL
+* by 0.5%.
+xrpu vdd ctl vss sky130_fd_pr__res_high_po w=0.35 l=2100
+
+* Tail, 40 uA from the vbn line
+* The tail sets the slew of vcg each way, so the OTA current ramps slowly enough for the replica
+* follower that charges the sink line.
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
+
+* Input pair, nfet because the inputs sit 0.04 to 0.38 V below vdd
+* ctl and the clamp top ct share one side, so the higher of the two nodes wins, which is the
+* smaller of V_CTL and the clamp. At 0.2 uA a square the pair is in weak inversion, which keeps that
+* selection about 3 n U_T wide.
+xmia fa ctl tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmic fa ct tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmib fb sr tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+* Folding sources, 50 uA each from vbp
+xmfa fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xmfb fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* Folded cascodes
+xmca oa vpc fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmcb out vpc fb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* Cascode gate, a dense pfet diode on 12.5 uA
+* Its V_SG exceeds the cascodes' by about the V_SD that the folding sources need.
+xmpc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmnc vpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Output mirror
+* Simple, not cascoded, so vcg can fall to about 0.15 V at ss_cold.
+xmma oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmb out oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends vamp
