@@ -11,10 +11,10 @@
 .include ../cells/cmfb.spice
 .include stimulus.spice
 
-* Quad gates come from the bench through the LO buffer's output resistance. The supplies of the OTA
-* and of the IF load, the folding path, the load-gate line, the cascode gate line and the two follower lines are split so
-* that a bench can probe them.
-.subckt core vdd vdd_ota vdd_load vss rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load vcg_drive vcg_load
+* Quad gates come from the bench, through the LO buffer's output resistance or from an LO buffer
+* on vbn. The supplies of the OTA and of the IF load, the folding path, the load-gate line, the
+* cascode gate line and the two follower lines are split so that a bench can probe them.
+.subckt core vdd vdd_ota vdd_load vss rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load vcg_drive vcg_load vbn
 xbias vdd vss iref vcg_load vrfb vlob vcm vbn vbp vc rr sr ct bias
 xvamp vdd vss ctl ct sr vbn vbp vcg_drive vamp
 xrepf vdd vss vbp vc rr vbr_drive vbr_load repfollow

@@ -2,7 +2,8 @@
 .include harness.spice
 
 vvdd vdd 0 {vdd}
-vctl vdd ctl {vctl_max}
+vctl vdd ctl_source {vctl_max}
+rctl ctl_source ctl 1m
 iref vdd iref {i_ref}
 vhi hi 0 {vdd}
 
@@ -31,5 +32,13 @@ destroy all
 alter vctl dc = $&vctl_max
 tran 5p 60n
 wrdata gain_lh.txt v(ifp) v(ifn) v(rfp) v(rfn)
+destroy all
+
+* high mode at minimum V_CTL, ctl driven through 10 kOhm
+alter vhi dc = $&supply
+alter vctl dc = $&vctl_min
+alter rctl = 10k
+tran 5p 60n
+wrdata gain_hl_driver.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end

@@ -1,7 +1,7 @@
 * Core with the quad held through the LO buffer's output resistance
 .include core.spice
 
-xcore vdd vdd_ota vdd_load 0 rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load vcg_drive vcg_load core
+xcore vdd vdd_ota vdd_load 0 rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n quad_p quad_n vlg_drive vlg_load vbr_drive vbr_load vbq_drive vbq_load vcg_drive vcg_load vbn core
 
 * ammeters on the OTA and load supplies and in the folding path
 vota vdd vdd_ota dc 0

@@ -8,6 +8,10 @@ vprobe vlg_drive vlg_load dc 0
 * so gm1 is fingers times its gm and its V_DSsat is that of M1. Device reads inside the drawn OTA would
 * not survive extraction, which renames its devices one a finger. fingers must follow xm1 in the ota cell.
 .param fingers=128
+
+* a V_CTL point below the clamp at every corner, for the tracking of V_SD
+.param vctl_track=0.1
+.csparam vctl_track={vctl_track}
 .csparam fingers={fingers}
 egate probe_g 0 xcore.xota.g1 0 1
 edrain probe_d 0 xcore.xota.s1 0 1
@@ -70,7 +74,17 @@ set cm_min = "$&common"
 set vsd_min = "$&vsd"
 destroy all
 
+* V_SD against V_CTL below the clamp
+alter vctl dc = $&vctl_track
+op
+let vsd = v(vdd) - v(xcore.xota.s1)
+set vsd_track = "$&vsd"
+destroy all
+
 * figures
+let track_low = abs($vsd_min - vctl_min)
+let track_mid = abs($vsd_track - vctl_track)
+let track = 1000 * max(track_low, track_mid)
 let ota_ratio = $ota_max / $ota_min
 let quad_shift = 100 * abs($quad_max / $quad_min - 1)
 let cm_shift = 1000 * abs($cm_max - $cm_min)
@@ -85,6 +99,8 @@ echo "cm_min_v = $cm_min"
 echo "cm_shift_mv = $&cm_shift"
 echo "vsd_max_v = $vsd_max"
 echo "vsd_min_v = $vsd_min"
+echo "vsd_track_v = $vsd_track"
+echo "vsd_track_mv = $&track"
 echo "triode_margin_v = $margin_max"
 echo "gm1_max_ms = $gm1_max"
 echo "gm1_min_ms = $gm1_min"

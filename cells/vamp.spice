@@ -10,19 +10,19 @@ xrpu vdd ctl vss sky130_fd_pr__res_high_po w=0.35 l=2100
 * Tail, 40 uA from the vbn line
 * The tail sets the slew of vcg each way, so the OTA current ramps slowly enough for the replica
 * follower that charges the sink line.
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.86 as=3.71 pd=13.38 ps=26.76
 
 * Input pair, nfet because the inputs sit 0.04 to 0.38 V below vdd
 * ctl and the clamp top ct share one side, so the higher of the two nodes wins, which is the
 * smaller of V_CTL and the clamp. At 0.2 uA a square the pair is in weak inversion, which keeps that
 * selection about 3 n U_T wide.
-xmia fa ctl tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xmic fa ct tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xmib fb sr tail vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmia fa ctl tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
+xmic fa ct tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
+xmib fb sr tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96
 
 * Folding sources, 50 uA each from vbp
-xmfa fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xmfb fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xmfa fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xmfb fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
 
 * Folded cascodes
 xmca oa vpc fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -35,7 +35,7 @@ xmnc vpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 
 * Output mirror
 * Simple, not cascoded, so vcg can fall to about 0.15 V at ss_cold.
-xmma oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmb out oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmma oa oa vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmmb out oa vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends vamp

@@ -84,6 +84,7 @@ def gain(run):
     found["overlap_db"] = found["lh_db"] - found["hl_db"]
     found["high_range_db"] = found["hh_db"] - found["hl_db"]
     found["low_range_db"] = found["lh_db"] - found["ll_db"]
+    found["ctl_driver_db"] = abs(gain_of(run / "gain_hl_driver.txt", run / "gain.stim")[0] - found["hl_db"])
     return found
 
 
@@ -247,6 +248,28 @@ def startup(run):
     return {"settle_ns": 1e9 * (last - start), "if_cm_v": float(common[tail].mean()), "idd_ma": 1e3 * float(current[tail].mean())}
 
 
+def startup_open(run):
+    """Start-up with ctl open: time until V_SD of the input device stays below its lowest setting.
+
+    The pull-up charges the ctl pin after the supply ramp, so the open pin reaches the lowest gain
+    some time after the rest of the mixer has settled.
+    """
+    wave, stim = read_table(run / "startup.txt"), stimulus(run / "startup.stim")
+    time, period = wave["time"], 1 / stim["f_lo"]
+    reached = np.nonzero(wave["v(vdd)"] >= 0.9 * stim["vdd"])[0]
+    if not reached.size:
+        raise MeasureError("the supply never reaches 90%")
+    start = time[reached[0]]
+    ends, vsd = period_means(time, wave["vsd"], period, start)
+    _, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, start)
+    above = (vsd > stim["vctl_min"]) | (np.abs(common - common[-1]) > SETTLE_BAND_V)
+    if above[-1]:
+        raise MeasureError("V_SD of the input device is not below its lowest setting at the end of the run")
+    last = ends[np.nonzero(above)[0][-1]] if above.any() else start
+    return {"lowest_gain_ns": 1e9 * (last - start), "vsd_open_v": float(vsd[-1]),
+            "vctl_open_v": float(average(time, wave["vctl"], time[-1], 16, stim["f_lo"]))}
+
+
 def loop_cases(run, prefix, node, probe):
     """Phase margin and low-frequency loop gain in dB of each Tian probe case PREFIX_CASE_v/i.txt."""
     margins, gains = {}, {}
@@ -257,6 +280,58 @@ def loop_cases(run, prefix, node, probe):
         margins[case] = phase_margin(voltage["frequency"], loop)[0]
         gains[case] = db(abs(loop[0]))
     return margins, gains
+
+
+STEP_BAND_SHARE = 0.02
+STEP_TAIL = 50e-9
+
+
+def settled_after(ends, values, start, stop, band):
+    """Time from start until values, read at period ends, stay within band of their mean over the last STEP_TAIL before stop."""
+    inside = (ends > start) & (ends <= stop)
+    tail = inside & (ends > stop - STEP_TAIL)
+    if tail.sum() < 5:
+        raise MeasureError(f"the segment from {start:.6g} to {stop:.6g} s is too short to find its settled value")
+    final = values[tail].mean()
+    if np.any(np.abs(values[tail] - final) > band):
+        raise MeasureError(f"the segment from {start:.6g} to {stop:.6g} s still moves in its last {1e9 * STEP_TAIL:g} ns")
+    outside = inside & (np.abs(values - final) > band)
+    last = ends[np.nonzero(outside)[0][-1]] if outside.any() else start
+    return last - start, final
+
+
+def vstep(run):
+    """Quad current, settling and IF common mode after a full V_CTL step down and back up, LO running."""
+    wave, stim = read_table(run / "vstep.txt"), stimulus(run / "vstep.stim")
+    time, period = wave["time"], 1 / stim["f_lo"]
+    down, up, stop = stim["t_down"], stim["t_up"], wave["time"][-1]
+    ends, quad = period_means(time, wave["i(vload)"], period, time[0])
+    _, vsd = period_means(time, wave["vsd"], period, time[0])
+    _, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, time[0])
+    _, vcg = period_means(time, wave["v(vcg)"], period, time[0])
+    before = (ends > down - 10 * period) & (ends <= down)
+    if before.sum() < 5:
+        raise MeasureError("too few LO periods before the first step")
+    quad_dc, vsd_top = quad[before].mean(), vsd[before].mean()
+
+    _, vsd_bottom = settled_after(ends, vsd, down, up, float("inf"))
+    band = STEP_BAND_SHARE * abs(vsd_top - vsd_bottom)
+    figures, times = {}, []
+    for name, start, end in (("down", down, up), ("up", up, stop)):
+        settle_vsd, _ = settled_after(ends, vsd, start, end, band)
+        settle_quad, quad_final = settled_after(ends, quad, start, end, STEP_BAND_SHARE * quad_dc)
+        settle_cm, cm_final = settled_after(ends, common, start, end, SETTLE_BAND_V)
+        segment = (ends > start) & (ends <= end)
+        figures[f"settle_{name}_ns"] = 1e9 * max(settle_vsd, settle_quad, settle_cm)
+        figures[f"quad_min_{name}_ratio"] = float(quad[segment].min() / quad_dc)
+        figures[f"cm_peak_{name}_mv"] = 1e3 * float(np.max(np.abs(common[segment] - cm_final)))
+        times.append(figures[f"settle_{name}_ns"])
+    figures["settle_ns"] = max(times)
+    figures["vcg_slew_v_per_ns"] = 1e-9 * float(np.max(np.abs(np.diff(vcg) / np.diff(ends))))
+    figures["quad_min_ratio"] = min(figures["quad_min_down_ratio"], figures["quad_min_up_ratio"])
+    figures["cm_peak_mv"] = max(figures["cm_peak_down_mv"], figures["cm_peak_up_mv"])
+    figures["quad_dc_ma"] = 1e3 * quad_dc
+    return figures
 
 
 def cmfb(run):
@@ -278,6 +353,16 @@ def follower(run):
             raise MeasureError(f"found {len(margins)} cases of the {name} follower, not 2 (both V_CTL extremes)")
         figures[f"pm_{name}_deg"] = worst(margins)[1]
         figures[f"loop_gain_{name}_db"] = worst(gains)[1]
+    return figures
+
+
+def vamp(run):
+    margins, gains = loop_cases(run, "vamp", "v(vcg_drive)", "i(vcgprobe)")
+    if len(margins) != 2:
+        raise MeasureError(f"found {len(margins)} cases of the V_CTL amplifier loop, not 2 (both V_CTL extremes)")
+    figures = {"pm_deg": worst(margins)[1], "loop_gain_db": worst(gains)[1]}
+    low, high = sorted(margins, key=float)
+    figures |= {"pm_min_vctl_deg": margins[low], "pm_max_vctl_deg": margins[high]}
     return figures
 
 
@@ -384,7 +469,7 @@ def lofold(run):
 
 
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open")}
 
 
 def report(figures):
