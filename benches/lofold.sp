@@ -1,5 +1,6 @@
 * lofold: folding current to IF current with the LO running, 1 GHz, maximum V_CTL
 .include ../cells/bias.spice
+.include ../cells/vamp.spice
 .include ../cells/repfollow.spice
 .include ../cells/fixfollow.spice
 .include ../cells/ota.spice
@@ -16,7 +17,8 @@
 vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
-xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 xrepf vdd 0 vbp vc rr vbr vbr repfollow
 xfixf vdd 0 vbp vc vbq vbq fixfollow
 xota vdd 0 rfp rfn vrfb vcg oxp oxn ota

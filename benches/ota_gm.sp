@@ -1,13 +1,15 @@
 * ota_gm: OTA transconductance from the RF pins to the cascode drains, maximum V_CTL
 .include ../cells/ota.spice
 .include ../cells/bias.spice
+.include ../cells/vamp.spice
 .include stimulus.spice
 
 * folding-node voltage with the LO running
 .param v_fold=0.33
 
 xdut vdd_ota 0 rfp rfn vrfb vcg oxp oxn ota
-xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 
 * supplies and controls
 vvdd vdd 0 {vdd}

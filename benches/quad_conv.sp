@@ -2,6 +2,7 @@
 .include ../cells/quad.spice
 .include ../cells/lobuf.spice
 .include ../cells/bias.spice
+.include ../cells/vamp.spice
 .include stimulus.spice
 
 * folding-node drive, the sink current I_Q/2 and the RF current per side
@@ -11,7 +12,8 @@ vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
 
-xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 xlobuf vdd 0 lop lon vbn vlob lp ln lobuf
 xquad fp fn lp ln ifp ifn 0 quad
 

@@ -45,8 +45,9 @@ xm7 vlg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xc2 ifp vlg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc3 ifn vlg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* wire-load estimates, sense and reference nodes
+* wire-load estimates, sense and reference nodes, and the Miller capacitors' bottom plates on vlg
 cwvs vs vss 5f
 cwvr vr vss 5f
+cwvlg vlg vss 11f
 
 .ends cmfb

@@ -8,7 +8,8 @@
 vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
-xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 xrepf vdd 0 vbp vc rr vbr vbr repfollow
 xfixf vdd 0 vbp vc vbq vbq fixfollow
 xota vdd 0 rfp rfn vrfb vcg oxp oxn ota
