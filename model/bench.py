@@ -8,16 +8,25 @@ from pathlib import Path
 
 import numpy as np
 
+from meas.intercept import IM3_SLOPE, iip3_dbm
 from meas.post import FLAT_POINTS_GHZ, IF_PERIODS, IF_POINTS_PER_PERIOD, report
 from meas.waves import MeasureError, average, read_table, tone
 
 from . import fit
 from . import tables as generator
 from .surface import as_recorded, surface
-from .runs import OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut, stimulus_value
+from .runs import (OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut, nominal_run,
+                   range_points, stimulus_value, two_tone_runs)
 
-OTA_POINTS = [round(0.02 + 0.025 * step, 4) for step in range(13)]
-COMPARE_POINTS = (0.02, 0.05, 0.09, 0.14, 0.20, 0.26, 0.32)
+# V_CTL points in sixtieths of the range, the compared ones denser at the bottom where the gain moves fastest
+OTA_SIXTIETHS = tuple(range(0, 61, 5))
+COMPARE_SIXTIETHS = (0, 6, 14, 24, 36, 48, 60)
+
+# two-tone levels in dBm per tone, high mode: the fewest that the intercept fit takes, above the floor
+# of the run and below compression at each V_CTL extreme
+TWO_TONE_MAX = (-27, -22)
+TWO_TONE_MIN = (-16, -11)
+
 CONV_AMPLITUDE = 0.1e-3
 NORTON_POINTS_GHZ = (0.2, 0.7, 1.4, 2.0)
 CLO_IN = 0.3e-12
@@ -35,12 +44,14 @@ def at(frequency, values, point):
 
 def ota_lines(extremes, fold):
     """Control lines of the OTA deck, each V_CTL point with its own folding-node voltage."""
+    points = range_points(extremes, OTA_SIXTIETHS, 60)
+
     def held(vctl):
         share = (vctl - extremes[0]) / (extremes[1] - extremes[0])
         return fold[extremes[0]] + (fold[extremes[1]] - fold[extremes[0]]) * share
 
     lines = []
-    for vctl in OTA_POINTS:
+    for vctl in points:
         lines += [
             f"alter vctl dc = {vctl:g}",
             f"alter voxp dc = {held(vctl):.5f}",
@@ -76,7 +87,7 @@ def if_phasor(workspace, name, signal):
     return value / CONV_AMPLITUDE, wave
 
 
-def block_runs(workspace, extremes, band_hz):
+def block_runs(workspace, extremes, band_hz, vdd):
     """The block runs of one corner, read back into arrays."""
     found = {}
     names = format_list(extremes)
@@ -119,14 +130,50 @@ def block_runs(workspace, extremes, band_hz):
     deck = workspace.deck("ifload.sp", "ifload.sp")
     workspace.run(deck, ["ifload_hi.txt", "ifload_lo.txt"])
     found["ifload"] = {mode: complex_columns(workspace.folder / f"ifload_{mode}.txt", 1, 2)[1][0] for mode in ("hi", "lo")}
+
+    # whole mixer with the RF idle, for the offset and the supply current
+    found["nominal"] = nominal_run(workspace, "nominal_mixer", TRANSISTOR_DUT)
+
+    # two tones at each V_CTL extreme, high mode
+    cases = two_tone_cases(extremes)
+    levels = two_tone_runs(workspace, "two_tone_mixer", cases, TRANSISTOR_DUT, vdd)
+    found["two_tone"] = {value: [level for (_, vctl, _), level in zip(cases, levels) if vctl == value] for value in extremes}
     return found
 
 
-def parameters_of(data, extremes, band_hz):
+def two_tone_cases(extremes):
+    return [(True, extremes[0], level) for level in TWO_TONE_MIN] + [(True, extremes[1], level) for level in TWO_TONE_MAX]
+
+
+def intercepts(data, extremes):
+    """(IIP3 dBm per tone, IM3 slope) of the transistors' two-tone run at each V_CTL extreme."""
+    found = {}
+    for value in extremes:
+        try:
+            found[value] = iip3_dbm(data["two_tone"][value])
+        except MeasureError as error:
+            raise fit.FitError(f"two-tone run at V_CTL {value:g} V: {error}") from None
+    return found
+
+
+def trim_intercepts(workspace, parameters, transistor_iip3, extremes, vdd):
+    """Scale aip3 at each V_CTL extreme so that the model's two-tone reading equals the transistors'.
+
+    The IF load and the RF response pass the IM3 products and the tones unequally, so the model's
+    reading sits a fixed step below the intercept of its cubic term (0.44 dB at maximum V_CTL in the
+    model bench at tt). One model run at the levels of the transistors' run measures that step."""
+    cases = two_tone_cases(extremes)
+    levels = two_tone_runs(workspace, "two_tone_trial", cases, model_dut(parameters), vdd, osdi=True, view="model")
+    for end, value in zip(("min", "max"), extremes):
+        reading, _ = iip3_dbm([level for (_, vctl, _), level in zip(cases, levels) if vctl == value])
+        parameters[f"aip3_{end}"] *= 10 ** ((transistor_iip3[value][0] - reading) / 20)
+
+
+def parameters_of(data, transistor_iip3, extremes, band_hz):
     """The model's parameters of one corner, with the quality of each fit."""
     ota = data["ota"]
     parameters = fit.fit_ota(ota[:, 0], ota[:, 1], ota[:, 2] * 1e-3 / 2, ota[:, 3] * 1e-3)
-    quality = {"ota_fit_db": parameters.pop("ota_fit_db")}
+    quality = {"ota_fit_db": parameters.pop("ota_fit_db"), "vsd_fit_mv": parameters.pop("vsd_fit_mv")}
     parameters.update(fit.fit_if_load(data["ifload"]["hi"], data["ifload"]["lo"]))
 
     def model_gm(vctl):
@@ -162,7 +209,16 @@ def parameters_of(data, extremes, band_hz):
     conversion = fit.fit_conversion(extremes, band_hz, target, CLO_IN)
     quality["conv_fit_db"] = conversion.pop("conv_fit_db")
     parameters.update(conversion)
-    parameters.update(vctl_min=extremes[0], vctl_max=extremes[1], cin=0.7e-12, clo_in=CLO_IN)
+
+    # cubic term at each V_CTL extreme, to be trimmed against the model's own reading, offset and supply current
+    for end, value in zip(("min", "max"), extremes):
+        parameters[f"aip3_{end}"] = fit.intercept_volts(transistor_iip3[value][0])
+    offset, current, vctl, f_lo = data["nominal"]
+    if abs(vctl - extremes[1]) > 1e-9:
+        raise fit.FitError(f"the nominal run is at V_CTL {vctl:g} V, not at the maximum {extremes[1]:g} V")
+    parameters["vos"] = fit.fit_offset(offset, parameters, f_lo)
+    parameters["idd"] = fit.fit_supply(current, vctl)
+    parameters.update(rctl=fit.R_CTL, vctl_min=extremes[0], vctl_max=extremes[1], cin=0.7e-12, clo_in=CLO_IN)
     return parameters, quality
 
 
@@ -224,16 +280,30 @@ def main():
     workspace = Workspace(folder, header, netlist)
     try:
         print(f"block runs at {corner}", file=sys.stderr)
-        data = block_runs(workspace, extremes, band_hz)
-        parameters, quality = parameters_of(data, extremes, band_hz)
+        data = block_runs(workspace, extremes, band_hz, vdd)
+        transistor_iip3 = intercepts(data, extremes)
+        parameters, quality = parameters_of(data, transistor_iip3, extremes, band_hz)
+        trim_intercepts(workspace, parameters, transistor_iip3, extremes, vdd)
         write_parameters(folder / f"wanvgm_{corner}.model", corner, parameters)
         dut = model_dut(parameters)
 
         # gain at 1 GHz against V_CTL in both modes
-        cases = [(high, vctl, F_COMPARE) for high in (True, False) for vctl in COMPARE_POINTS]
-        print(f"{len(cases)} transistor runs at 1 GHz", file=sys.stderr)
+        compared = range_points(extremes, COMPARE_SIXTIETHS, 60)
+        cases = [(high, vctl, F_COMPARE) for high in (True, False) for vctl in compared]
+        print(f"{len(cases)} transistor runs at 1 GHz, at V_CTL {format_list(compared)} V in each mode; "
+              f"the RF response and the conversion are fitted at {format_list(extremes)} V, so those two are fit points", file=sys.stderr)
         transistors = gain_runs(workspace, "mixer", cases, TRANSISTOR_DUT, vdd)
         model = gain_runs(workspace, "model", cases, dut, vdd, osdi=True, view="model")
+
+        # intercept of the model at maximum gain, at the levels of the transistors' run
+        model_levels = two_tone_runs(workspace, "two_tone_model", [(True, extremes[1], level) for level in TWO_TONE_MAX],
+                                     dut, vdd, osdi=True, view="model")
+        model_iip3 = iip3_dbm(model_levels)
+        reference, slope = transistor_iip3[extremes[1]]
+        bound = slope > IM3_SLOPE[1]
+        print(f"IIP3 at maximum gain: model {model_iip3[0]:.2f} dBm against the transistors' "
+              f"{'lower bound' if bound else 'intercept'} {reference:.2f} dBm (IM3 {slope:.2f} dB per dB), "
+              f"which is also the fit point of aip3_max", file=sys.stderr)
 
         # gain over the band at both V_CTL extremes, high mode
         band_cases = [(True, vctl, rf) for vctl in extremes for rf in band_hz]
@@ -271,11 +341,22 @@ def main():
             writer.writerow(["hi" if high else "lo", vctl, rf / 1e9, f"{left:.4f}", f"{right:.4f}"])
 
     errors = [abs(left - right) for left, right in zip(transistors, model)]
+    inner = [error for (_, vctl, _), error in zip(cases, errors) if min(abs(vctl - value) for value in extremes) > 1e-9]
     band_errors = [abs(left - right) for left, right in zip(band_transistors, band_model)]
     ota = data["ota"]
     figures = {
         "gain_err_db": max(errors),
+        "gain_inner_err_db": max(inner),
         "band_err_db": max(band_errors),
+        "iip3_err_db": abs(model_iip3[0] - reference),
+        "iip3_model_dbm": model_iip3[0],
+        "iip3_transistors_dbm": reference,
+        "im3_slope_transistors": slope,
+        "iip3_bound": int(bound),
+        "aip3_min_v": parameters["aip3_min"],
+        "aip3_max_v": parameters["aip3_max"],
+        "vos_mv": parameters["vos"] * 1e3,
+        "idd_ma": parameters["idd"] * 1e3,
         "table_err_db": table_error,
         **typical,
         "conv_1g_db": 20 * math.log10(parameters["kfold_max"] * math.pi / 2
@@ -284,6 +365,7 @@ def main():
         "cfold_min_ff": parameters["cfold_min"] * 1e15,
         "cfold_max_ff": parameters["cfold_max"] * 1e15,
         "vsd_max_v": float(ota[-1, 1]),
+        "vsd_clamp_v": parameters["vsd_clamp"],
         "gm_max_ms": float(ota[-1, 3]),
         "f0_max_ghz": parameters["f0_max"] / 1e9,
         "q_max": parameters["q_max"],

@@ -27,14 +27,55 @@ def db(value):
     return 20 * np.log10(np.abs(value))
 
 
-def fit_vsd(vctl, vsd):
-    """V_SD of the input device against V_CTL, a parabola."""
-    second, first, zero = np.polyfit(vctl, vsd, 2)
-    return {"vsd0": zero, "vsd1": first, "vsd2": second}
+# V_SD law: a clamp this high is never reached, and the knee's starting width
+NO_CLAMP = 1.0
+KNEE = 0.005
+
+
+def vsd_law(vctl, vsd0, vsd1, vsd2, clamp, knee):
+    """V_SD of the model: a parabola in V_CTL capped at the clamp by a smooth minimum of width knee."""
+    follow = vsd0 + vsd1 * vctl + vsd2 * vctl * vctl
+    return np.minimum(follow, clamp) - knee * np.log1p(np.exp(-np.abs(follow - clamp) / knee))
 
 
 def vsd_of(vctl, parameters):
-    return parameters["vsd0"] + parameters["vsd1"] * vctl + parameters["vsd2"] * vctl * vctl
+    names = ("vsd0", "vsd1", "vsd2", "vsd_clamp", "vsd_knee")
+    return vsd_law(np.asarray(vctl), *(parameters[name] for name in names))
+
+
+def fit_vsd(vctl, vsd):
+    """V_SD of the input device against V_CTL, with the clamp where the points show one.
+
+    The parabola alone is fitted first. A clamp is then tried from a start at each inner point. It is
+    kept only where the parabola crosses it inside the range and it halves the worst error, because a
+    clamp above the range with a wide knee would otherwise bend a plain law and move every gain a little."""
+    vctl, vsd = np.asarray(vctl, dtype=float), np.asarray(vsd, dtype=float)
+    if vctl.size < 5 or vctl.size != vsd.size or not np.all(np.isfinite(vctl)) or not np.all(np.isfinite(vsd)):
+        raise FitError(f"V_SD fit needs five finite points or more ({vctl.size} V_CTL, {vsd.size} V_SD)")
+
+    # parabola alone
+    second, first, zero = np.polyfit(vctl, vsd, 2)
+    best = {"vsd0": zero, "vsd1": first, "vsd2": second, "vsd_clamp": NO_CLAMP, "vsd_knee": KNEE}
+    plain = float(np.max(np.abs(vsd_of(vctl, best) - vsd)))
+
+    # parabola under a clamp, from each inner point
+    def error(values):
+        return vsd_law(vctl, *values) - vsd
+
+    clamped, worst = None, plain
+    for start in vsd[1:-1]:
+        found = least_squares(error, [zero, first, second, start, KNEE], x_scale=[0.01, 0.1, 1, 0.01, 0.005],
+                              bounds=([-1, -5, -50, 0.01, 0.0005], [1, 5, 50, NO_CLAMP, 0.05]))
+        zero_c, first_c, second_c, clamp, _ = found.x
+        reached = zero_c + first_c * vctl.max() + second_c * vctl.max() ** 2 > clamp
+        if found.success and reached and np.max(np.abs(found.fun)) < worst:
+            clamped, worst = found.x, float(np.max(np.abs(found.fun)))
+    if clamped is not None and worst < plain / 2:
+        best = dict(zip(("vsd0", "vsd1", "vsd2", "vsd_clamp", "vsd_knee"), map(float, clamped)))
+    else:
+        worst = plain
+    best["vsd_fit_mv"] = worst * 1e3
+    return best
 
 
 def transconductance(vsd, beta, vov, kin, nut):
@@ -54,7 +95,7 @@ def fit_ota(vctl, vsd, current, gm):
     """V_SD against V_CTL, beta and V_ov from the DC current, then the input divider and the cascode's
     n U_T from the transconductance. Currents are per side."""
     parameters = fit_vsd(vctl, vsd)
-    smooth = vsd_of(np.asarray(vctl), parameters)
+    smooth = vsd_of(vctl, parameters)
 
     def current_error(values):
         beta, vov = values
@@ -203,3 +244,31 @@ def loaded_impedance(parameters, cfold, f_lo):
     admittance = (1 / parameters["rif"] + 1j * omega * parameters["cif_hi"] + 1 / R_NEXT + 1j * omega * C_NEXT
                   + 4 * f_lo * cfold)
     return 1 / abs(admittance)
+
+
+# pull-up of the ctl pin, not fitted
+R_CTL = 2e6
+
+
+def intercept_volts(iip3_dbm):
+    """Peak differential pin voltage per tone at an intercept given in dBm per tone, 100 Ohm reference."""
+    if not math.isfinite(iip3_dbm):
+        raise FitError(f"the intercept {iip3_dbm} dBm has no voltage")
+    return math.sqrt(2 * 100 * 1e-3 * 10 ** (iip3_dbm / 10))
+
+
+def fit_offset(offset, parameters, f_lo):
+    """IF offset behind the model's load, from the DC offset of a run with the next stage and the LO
+    running at maximum V_CTL, where the commutated folding nodes load the IF by 4 f_LO cfold_max."""
+    if not math.isfinite(offset):
+        raise FitError(f"the IF offset {offset} V is not finite")
+    conductance = 1 / parameters["rif"] + 1 / R_NEXT + 4 * f_lo * parameters["cfold_max"]
+    return offset * parameters["rif"] * conductance
+
+
+def fit_supply(current, vctl):
+    """Supply current of the model, the vdd pin's current less what the ctl pull-up takes from it."""
+    supply = current - vctl / R_CTL
+    if not supply > 0:
+        raise FitError(f"the vdd pin draws {current:.3g} A, no supply current")
+    return supply

@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meas.post import gain_of
-from meas.waves import MeasureError
+from meas.post import OFFSET_PERIODS, gain_of, stimulus, two_tone
+from meas.waves import MeasureError, average, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
@@ -124,6 +124,66 @@ def gain_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):
     return gains
 
 
+# two-tone runs hold 200 ns of whole periods of every product after 20 ns of settling, as the iip3 bench does
+TWO_TONE_STOP = 220e-9
+
+
+def two_tone_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):
+    """(input dBm, output tone dBm, output IM3 dBm) of each (mode_high, vctl, dBm per tone) case."""
+    lines, outputs = [], []
+    for index, (high, vctl, level) in enumerate(cases):
+        stem = f"{name}_{index}"
+        lines += [
+            f"alterparam p_rf_dbm={level:g}",
+            "reset",
+            f"alter vctl dc = {vctl:g}",
+            f"alter vhi dc = {vdd if high else 0:g}",
+            f"tran 5p {TWO_TONE_STOP:g}",
+            f"wrdata {stem}.txt v(ifp) v(ifn) v(rfp) v(rfn)",
+            f'echo "f_rf $&f_rf" > {stem}.stim',
+            f'echo "f_lo $&f_lo" >> {stem}.stim',
+            f'echo "f_if $&f_if" >> {stem}.stim',
+            "destroy all",
+        ]
+        outputs += [f"{stem}.txt", f"{stem}.stim"]
+    deck = workspace.deck(
+        "twotone.sp", f"{name}.sp", VIEW=view, DUT=dut, OSDI=f"pre_osdi {OSDI}" if osdi else "", RUNS="\n".join(lines)
+    )
+    workspace.run(deck, outputs)
+    levels = []
+    for index in range(len(cases)):
+        stem = workspace.folder / f"{name}_{index}"
+        try:
+            levels.append(two_tone(stem.with_suffix(".txt"), stimulus(stem.with_suffix(".stim"))))
+        except MeasureError as error:
+            raise RunError(f"{stem.name}: {error}") from None
+    return levels
+
+
+def nominal_run(workspace, name, dut, osdi=False, view="transistors"):
+    """nominal_reading() of a run of the deck with the LO running and the RF idle."""
+    deck = workspace.deck("nominal.sp", f"{name}.sp", VIEW=view, DUT=dut, NAME=name,
+                          OSDI=f"pre_osdi {OSDI}" if osdi else "")
+    workspace.run(deck, [f"{name}.txt", f"{name}.stim"])
+    try:
+        return nominal_reading(workspace.folder / f"{name}.txt", workspace.folder / f"{name}.stim")
+    except MeasureError as error:
+        raise RunError(f"{name}: {error}") from None
+
+
+def nominal_reading(path, stim_path):
+    """Differential IF offset in V, current into the vdd pin in A, V_CTL and f_LO of a nominal run, the
+    first two averaged over its last whole LO periods."""
+    wave, stim = read_table(path), stimulus(stim_path)
+    if missing := [key for key in ("f_lo", "vctl") if key not in stim] + [
+            key for key in ("v(ifp)", "v(ifn)", "i(vvdd)") if key not in wave]:
+        raise MeasureError(f"{Path(path).name}: no {', '.join(missing)}")
+    time, stop = wave["time"], wave["time"][-1]
+    offset = average(time, wave["v(ifp)"] - wave["v(ifn)"], stop, OFFSET_PERIODS, stim["f_lo"])
+    current = -average(time, wave["i(vvdd)"], stop, OFFSET_PERIODS, stim["f_lo"])
+    return offset, current, stim["vctl"], stim["f_lo"]
+
+
 def model_dut(parameters):
     """The Verilog-A model in place of the transistors, with one corner's parameters."""
     values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
@@ -140,3 +200,13 @@ def read_parameters(path):
     if not found:
         raise RunError(f"{path}: no parameters")
     return found
+
+
+def range_points(extremes, shares, parts):
+    """V_CTL points at shares / parts of the way from the lower extreme to the upper."""
+    low, high = extremes
+    if not high > low:
+        raise RunError(f"the V_CTL range {low:g} to {high:g} V is empty")
+    if any(share < 0 or share > parts for share in shares):
+        raise RunError(f"a share of {shares} lies outside 0 to {parts}")
+    return [round(low + (high - low) * share / parts, 6) for share in shares]

@@ -6,10 +6,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .runs import RunError, Workspace, gain_runs, model_dut, read_parameters
+from .runs import RunError, Workspace, gain_runs, model_dut, range_points, read_parameters, stimulus_value
 
-SURFACE_VCTL = (0.02, 0.025, 0.03, 0.035, 0.04, 0.05, 0.06, 0.07, 0.08, 0.1, 0.12, 0.14, 0.16, 0.18, 0.2,
-                0.22, 0.24, 0.26, 0.28, 0.3, 0.32)
+# V_CTL points in sixtieths of the range, finest at the bottom where the gain moves fastest
+SURFACE_SIXTIETHS = (0, 1, 2, 3, 4, 6, 8, 10, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60)
 SURFACE_GHZ = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
 
 
@@ -29,8 +29,13 @@ def model_workspace(folder, vdd):
     return Workspace(folder, header, netlist, transistors=False, init=folder)
 
 
-def surface(workspace, parameters, vdd, vctl=SURFACE_VCTL, ghz=SURFACE_GHZ):
+def surface_vctl():
+    return range_points((stimulus_value("vctl_min"), stimulus_value("vctl_max")), SURFACE_SIXTIETHS, 60)
+
+
+def surface(workspace, parameters, vdd, vctl=None, ghz=SURFACE_GHZ):
     """Rows (mode, vctl_v, f_rf_ghz, gain_db) of the model over V_CTL and RF in both modes."""
+    vctl = surface_vctl() if vctl is None else vctl
     cases = [(mode == "hi", value, point * 1e9) for mode in ("hi", "lo") for value in vctl for point in ghz]
     gains = gain_runs(workspace, "surface", cases, model_dut(parameters), vdd, osdi=True, view="model")
     return [("hi" if high else "lo", value, rf / 1e9, gain) for (high, value, rf), gain in zip(cases, gains)]

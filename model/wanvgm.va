@@ -11,7 +11,7 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
     parameter real vctl_min = 0.02;
     parameter real vctl_max = 0.32;
 
-    // triode input device and cascode, V_SD = vsd0 + vsd1 V_CTL + vsd2 V_CTL^2
+    // triode input device and cascode
     parameter real beta = 0.17 from (0:inf);
     parameter real vov = 0.30 from (0:inf);
     parameter real nut = 0.025 from (0:inf);
@@ -19,6 +19,8 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
     parameter real vsd0 = 0.0;
     parameter real vsd1 = 0.6;
     parameter real vsd2 = 0.0;
+    parameter real vsd_clamp = 1.0 from (0:inf);
+    parameter real vsd_knee = 0.01 from (0:inf);
     parameter real vsd_floor = 0.004 from (0:inf);
 
     // RF response, second order, at the two V_CTL extremes
@@ -45,28 +47,54 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
     parameter real clo = 10e-12 from (0:inf);
     parameter real vcm_drop = 0.65;
 
-    // intercept per tone (peak differential pin voltage) and output offset
-    parameter real aip3 = 0.27 from (0:inf);
+    // intercept per tone (peak differential pin voltage) at the V_CTL extremes, and the IF offset
+    // behind the IF load
+    parameter real aip3_min = 0.27 from (0:inf);
+    parameter real aip3_max = 0.27 from (0:inf);
     parameter real vos = 0.0;
 
     // pins
     parameter real cin = 0.7e-12 from [0:inf);
     parameter real clo_in = 0.3e-12 from [0:inf);
     parameter real idd = 24.9e-3 from [0:inf);
-    parameter real ictl = 20e-6 from [0:inf);
+    parameter real rctl = 2e6 from (0:inf);
     parameter real rref = 12e3 from (0:inf);
 
-    real vctl, t, cfold, vsd, gm1, idev, gm3, gamma, gm, w0, q, kfold, vin, vc, sw, hmode, glo, iif;
+    analog function real soft_min;
+        input a, b, width;
+        real a, b, width;
+        begin
+            soft_min = min(a, b) - width * ln(1 + exp(-abs(a - b) / width));
+        end
+    endfunction
+
+    real vctl, rise, vctl_clamp, vctl_knee, held, held_top, t, cfold, follow, vsd, aip3, gm1, idev, gm3, gamma, gm, w0, q, kfold, vin, vc, sw, hmode, glo, iif;
 
     analog begin
-        // control
+        // control, and the V_CTL at which the law meets the clamp
         vctl = V(vdd, ctl);
-        t = (vctl - vctl_min) / (vctl_max - vctl_min);
         hmode = 0.5 * (1 + tanh((V(hi, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        rise = vsd1 * vsd1 + 4 * vsd2 * (vsd_clamp - vsd0);
+        if (rise > 0 && vsd1 + sqrt(max(rise, 0)) > 0) begin
+            vctl_clamp = 2 * (vsd_clamp - vsd0) / (vsd1 + sqrt(rise));
+            vctl_knee = vsd_knee / sqrt(rise);
+        end else begin
+            vctl_clamp = 10;
+            vctl_knee = vsd_knee;
+        end
+
+        // The pairs are interpolated in V_CTL only up to the clamp, so that they hold still where V_SD
+        // does. Without a clamp in the range this is plain V_CTL.
+        held = soft_min(vctl, vctl_clamp, vctl_knee);
+        held_top = soft_min(vctl_max, vctl_clamp, vctl_knee);
+        t = (held - vctl_min) / max(held_top - vctl_min, 1e-3);
+
+        // V_SD follows V_CTL up to the clamp, through a smooth minimum
+        follow = vsd0 + vsd1 * vctl + vsd2 * vctl * vctl;
+        vsd = soft_min(follow, vsd_clamp, vsd_knee);
+        vsd = vsd_floor * ln(1 + exp(vsd / vsd_floor));
 
         // transconductance per side, gm1 = beta V_SD reduced by gamma and the input coupling
-        vsd = vsd0 + vsd1 * vctl + vsd2 * vctl * vctl;
-        vsd = vsd_floor * ln(1 + exp(vsd / vsd_floor));
         gm1 = beta * vsd;
         idev = beta * max(vov - vsd / 2, 0) * vsd;
         gm3 = idev / nut;
@@ -77,6 +105,7 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
         w0 = `M_TWO_PI * (f0_min + (f0_max - f0_min) * t);
         q = q_min + (q_max - q_min) * t;
         kfold = kfold_min + (kfold_max - kfold_min) * t;
+        aip3 = aip3_min + (aip3_max - aip3_min) * t;
         vin = V(rfp, rfn);
         vc = vin - 4 / (3 * aip3 * aip3) * vin * vin * vin;
         I(rfx) <+ ddt(V(rfx)) / w0 - V(rfv);
@@ -106,7 +135,7 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
         I(lop, vss) <+ ddt(clo_in * V(lop, vss)) + 1e-6 * V(lop, vss);
         I(lon, vss) <+ ddt(clo_in * V(lon, vss)) + 1e-6 * V(lon, vss);
         I(hi, vss) <+ 1e-9 * V(hi, vss);
-        I(ctl, vss) <+ ictl * tanh(V(ctl, vss) / 0.05);
+        I(vdd, ctl) <+ V(vdd, ctl) / rctl;
         I(iref, vss) <+ V(iref, vss) / rref;
         I(vdd, vss) <+ idd * tanh(V(vdd, vss) / 0.1);
     end

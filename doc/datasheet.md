@@ -388,11 +388,17 @@ Drive the pins as the transistors are driven (see Operating conditions). The mod
 transistors within the rows `model` (gain at 1 GHz against V_CTL, both modes) and `model_band` (gain
 from 0.2 to 2 GHz at both V_CTL extremes, high mode), each with the parameters of its own corner.
 
-The model bench does not fit the cubic term (aip3), the offset (vos) or the supply current (idd), so
-the card leaves them at their defaults. The default aip3 of 0.27 V is an intercept of about -4.4 dBm
-per tone in the pin reference, below the transistors' figure, and the default offset is zero. The
-model carries no noise. Use the transistors, or the figures of this datasheet, for linearity, offset
-and noise.
+The cubic term is fitted at both V_CTL extremes in high mode (aip3_min, aip3_max, interpolated in
+V_CTL between them) from two-tone runs of the whole mixer, read by the fit of the iip3 bench at two
+levels (-27 and -22 dBm per tone at maximum V_CTL, -16 and -11 dBm at minimum). The row `iip3_err`
+compares the model's IIP3 with the transistors' at maximum gain, which is where aip3_max is fitted.
+Where the transistors' IM3 rises faster than 3 dB per dB, their figure is a lower bound and the
+model's cubic term follows it. The offset (vos) and the supply current (idd) come from a run of the
+whole mixer with the LO running and the RF idle, high mode, maximum V_CTL. The model holds a single
+cubic term for both modes, so its intercept in low mode is not checked. The ctl pin is a 2 MOhm
+pull-up to vdd (rctl), and V_SD follows V_CTL up to the clamp (vsd_clamp, 1 V where no clamp is
+reached). The model carries no noise. Use the transistors, or the figures of this datasheet, for noise
+and for the intercept in low mode.
 
 ## Regenerating this datasheet
 
