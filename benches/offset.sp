@@ -3,10 +3,10 @@
 .param a_rf=0
 
 * hold high mode at maximum V_CTL, at minimum, back at maximum, then low mode at maximum
-* The step back to maximum V_CTL is slew-limited, because only the 20 uA of the V_CTL diode pulls vcg
-* down, and it needs about 230 ns at ss_hot. Each hold is the longest that mismatch samples at tt,
-* ss_hot and ss_cold needed to bring their last 8 LO periods within 0.1 mV of the settled offset.
-.param hold_max=60n hold_min=110n hold_back=230n hold_low=150n t_edge=0.5n
+* Each hold is long enough for mismatch samples at tt, ss_hot and ss_cold to bring their last 8 LO
+* periods within 0.1 mV of the settled offset. The V_CTL amplifier settles a full step within about
+* 110 ns, and the low-mode branches need the longest hold.
+.param hold_max=60n hold_min=100n hold_back=120n hold_low=150n t_edge=0.5n
 .param end_max={hold_max} end_min={end_max+hold_min} end_back={end_min+hold_back} end_low={end_back+hold_low}
 .csparam end_max={end_max}
 .csparam end_min={end_min}

@@ -6,7 +6,10 @@ below with its fix and the bench that now covers it. The rows marked D were foun
 transistor-level cut was brought up, and the rows marked G come from a second reading of the plan
 and specification, about the model and the gain controller. The rows marked V come from a review
 of the first circuit, in which its cells and benches were read and run, and the rows marked P from a
-reading of the plans for the drawn core and the model. Every bench named here is a deck in
+reading of the plans for the drawn core and the model. The rows marked A come from a review of
+revision A, in which CI was run on a clean clone and further corners and a second mismatch draw were
+simulated, and the rows marked B from a reading of the plan of revision B before it was built. Every
+bench named here is a deck in
 ``benches/`` run by ``signoff run signoff/wanvgm.toml``. The figures without a row of the
 specification are printed as stretch rows of the same configuration.
 
@@ -243,3 +246,72 @@ specification are printed as stretch rows of the same configuration.
        states that the tables are a calibration at tt.
      - model bench: row ``table_match`` (tt, within one code) and stretch row ``table_err`` at every
        corner (2.7 to 4.4 dB away from tt, model bench runs).
+   * - A1
+     - At ff, 85 C, 1.62 V with low passives the gain at 1 GHz was 11.0 dB and 10.8 dB over the band
+       (extracted core), because the input overdrive and the top of the V_SD range came from two
+       references that drift apart (triode margin -0.018 V at ss_cold to +0.123 V there).
+     - Serious
+     - That point is now the sign-off corner ff_hot_low. ctl is a gate input, and the V_CTL amplifier
+       (``cells/vamp.spice``) drives vcg so that V_SD of the replica, and of M1 with it, follows the smaller
+       of V_CTL and a clamp taken from a stacked replica of an M1 finger at vrfb (``cells/bias.spice``).
+     - ``gain_1g``, ``gain_band`` and every binding row at ff_hot_low; row ``triode_margin`` (technique
+       bench, 10 to 60 mV) at every corner; ``make crossings`` with ff at 85 C and 1.98 V (ff_hot_high).
+   * - A2
+     - ctl had to supply the 20 uA of the V_CTL diode, so a driver of 1 kOhm lowered the lowest gain by
+       about 2 dB and a resistor-string converter moved V_CTL by 0.1 V.
+     - Serious
+     - ctl drives only the gate of the amplifier's input device, and a 2 MOhm pull-up to vdd makes an open
+       pin the lowest gain.
+     - Row ``ctl_driver`` (gain bench, ctl through 10 kOhm at minimum V_CTL, within 0.1 dB) at every
+       corner; row ``startup_open`` (start-up with ctl open).
+   * - A3
+     - The LO swing was a fixed current into res_high_po loads and followed the resistor corner (0.42 to
+       0.57 V p-p), which cost 1.7 dB of conversion at the fast hot corner and raised the IF common-mode
+       ripple at ss_cold.
+     - Major
+     - The LO tail current is set by an on-chip voltage across a res_high_po replica of the load resistor.
+     - Row ``lo_swing`` (flat bench, swing against its tt value within 10%), ``lo_conv`` and the stretch row
+       ``cm_ripple`` at every corner.
+   * - A4
+     - The model's cubic term, offset and supply current were never fitted.
+     - Major
+     - The model bench fits aip3 at both V_CTL extremes, vos and idd from block runs at the corner of its
+       run and writes them into the card.
+     - Row ``iip3_err`` (model bench, model IIP3 against the transistors' with the same two tones, within
+       1 dB) at every corner; fitted vos and idd printed.
+   * - A5
+     - A faster vcg drive could let a V_CTL step outrun the replica-mirror follower and cut the quad off.
+     - Serious
+     - The amplifier's output current is 130 uA each way. The vstep bench shows that the follower keeps up
+       at that rate, so no slower slew limit was needed.
+     - vstep bench: rows ``vstep_quad`` (lowest quad current over its DC value, at least 0.5) and
+       ``vstep_settle`` (at most 150 ns), stretch rows ``vstep_cm`` and ``vcg_slew``, at every corner.
+   * - A6
+     - The LO buffer's pair was sized for the 24 um quad, so its tail left saturation at each crossover.
+     - Minor
+     - The pair and tail were sized for the 48 um quad and the comments brought up to date.
+     - Stretch row ``tail_headroom`` (lowest tail V_DS less V_DSsat), at every corner.
+   * - B1
+     - The plan first took the top of the V_CTL range and the LO tail from iref times a resistor, which
+       drifts by about 80 mV and keeps the swing on the resistor corner.
+     - Serious
+     - The clamp is taken from a replica of M1's own saturation edge, and the LO tail from a voltage across a
+       replica of the load resistor.
+     - Rows ``triode_margin`` and ``lo_swing`` at every corner and at the crossings; ``startup_open``.
+   * - B2
+     - A fixed-current diode below the top of the range drifts by 20 to 25 mV over temperature and would
+       repeat the triode-edge miss at the cold corners.
+     - Serious
+     - The clamp replica sits at vrfb, so the gate bias's drift drops out of the margin.
+     - Row ``triode_margin``; ``iip3`` at ss_cold and ff_cold.
+   * - B3
+     - A triode margin of +40 mV at tt would cost 6 to 9 mW and break the power row.
+     - Major
+     - The margin is about +30 mV at tt and the amplifier and clamp take about 0.3 mA.
+     - Row ``power`` and stretch row ``power_aim`` (48 mW) at tt, with the OTA current printed at every
+       corner (stretch row ``ota_current``).
+   * - B4
+     - The same as A5.
+     - Serious
+     - See A5.
+     - vstep bench at every corner.

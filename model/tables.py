@@ -24,6 +24,9 @@ SURFACE_ALLOWANCE_DB = 0.15
 MIN_OVERLAP_DB = 2
 HEADER = ["mode", "vctl_v", "f_rf_ghz", "gain_db"]
 
+# the surface file rounds gains to 0.1 mdB, so a flat top can dip by a few of those
+FLAT_TOLERANCE_DB = 0.002
+
 
 class TableError(ValueError):
     """A surface or a table that the controller cannot use."""
@@ -132,11 +135,14 @@ class Surface:
         self.gain = np.array([[[points[(mode, v, f)] for v in self.vctl] for f in self.freq]
                               for mode in range(2)])
 
-        # gain must rise with V_CTL for the inversion to be unique
-        if np.any(np.diff(self.gain, axis=2) <= 0):
-            mode, f, v = np.argwhere(np.diff(self.gain, axis=2) <= 0)[0]
-            raise TableError(f"{MODES[mode]} gain at {self.freq[f]} GHz does not rise between "
+        # gain must not fall with V_CTL; above the clamp it stays flat, within the surface's rounding
+        if np.any(np.diff(self.gain, axis=2) < -FLAT_TOLERANCE_DB):
+            mode, f, v = np.argwhere(np.diff(self.gain, axis=2) < -FLAT_TOLERANCE_DB)[0]
+            raise TableError(f"{MODES[mode]} gain at {self.freq[f]} GHz falls between "
                              f"{self.vctl[v]} and {self.vctl[v + 1]} V")
+        if np.any(np.diff(self.gain[:, :, :2], axis=2) <= 0):
+            raise TableError("the gain does not rise from the lowest V_CTL point")
+        self.gain = np.maximum.accumulate(self.gain, axis=2)
 
         self.columns = []
         for target in COLUMN_GHZ:

@@ -106,7 +106,7 @@ def test_bad_surfaces_fail(tmp_path):
 
     # gain that falls with V_CTL
     bent = [(m, v, f, g - 5 * (v == 0.3)) for m, v, f, g in rows]
-    with pytest.raises(TableError, match="does not rise"):
+    with pytest.raises(TableError, match="falls"):
         quiet(bent)
 
     # header and garbled field
@@ -202,3 +202,25 @@ def test_mirror_modes_and_clamps():
     assert gen.respond(tables, 0, 100, 4) == (408, 1)
     with pytest.raises(TableError):
         gen.interpolate(tables, 0, 9, 0)
+
+
+def test_flat_top_ends_the_tables_at_the_clamp():
+    print("building tables from a surface that flattens above V_CTL = 0.2 V")
+    clamp = 0.2
+
+    def clamped(vctl, freq, offset=0.45):
+        return log_gain(min(vctl, clamp), freq, offset)
+
+    # rounding of the surface file can leave the flat top dipping by a tenth of a mdB
+    rows = [(m, v, f, round(g, 4) - 1e-4 * (v > clamp and v % 0.04 < 0.01)) for m, v, f, g in surface_rows(clamped)]
+    tables = quiet(rows)
+    surface = gen.Surface(rows)
+    top = min(clamped(clamp, freq) for freq in FREQ)
+    assert tables.top(1) <= top + 1e-9
+    for column in range(len(gen.COLUMN_GHZ)):
+        assert surface.vctl_for(1, column, tables.top(1)) <= clamp + 1e-6
+
+    # a top that falls by more than the rounding still fails
+    fallen = [(m, v, f, g - 0.01 * (v > clamp)) for m, v, f, g in rows]
+    with pytest.raises(TableError, match="falls"):
+        quiet(fallen)
