@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 RUN ?= build/signoff/wanvgm
 
-.PHONY: all deps test sim mix layout pictures signoff pending plots datasheet crossings clean model model-card surface tables logic logic-test flattening flow
+.PHONY: all deps test sim mix layout pictures signoff pending plots datasheet crossings clean model model-card surface tables logic logic-test flattening flow iref
 
 all: test model logic layout signoff
 
@@ -107,3 +107,8 @@ datasheet: deps
 CROSSINGS := ff_hot_high,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high
 crossings: deps
 	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique --corner $(CROSSINGS) -j $(JOBS)
+
+# the gain and technique benches with iref 10% low and high, at the sign-off corners (outside CI)
+IREF_CORNERS := tt,ss_hot,ss_cold,ff_hot_low,ff_cold
+iref: deps layout
+	signoff sim $(CONFIG) gain technique --corner $(IREF_CORNERS) --at i_ref=45u,55u -j $(JOBS)
