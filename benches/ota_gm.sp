@@ -2,6 +2,7 @@
 .include ../cells/ota.spice
 .include ../cells/bias.spice
 .include ../cells/vamp.spice
+.include ../cells/repfollow.spice
 .include stimulus.spice
 
 * folding-node voltage with the LO running
@@ -10,6 +11,9 @@
 xdut vdd_ota 0 rfp rfn vrfb vcg oxp oxn ota
 xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
+
+* replica drain held by its follower, as in the mixer, since the V_CTL amplifier reads the replica
+xrepf vdd 0 vbp vc rr vbr vbr repfollow
 
 * supplies and controls
 vvdd vdd 0 {vdd}

@@ -3,6 +3,7 @@
 .include ../cells/lobuf.spice
 .include ../cells/bias.spice
 .include ../cells/vamp.spice
+.include ../cells/repfollow.spice
 .include stimulus.spice
 
 * folding-node drive, the sink current I_Q/2 and the RF current per side
@@ -14,6 +15,9 @@ iref vdd iref {i_ref}
 
 xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
+
+* replica drain held by its follower, as in the mixer, since the V_CTL amplifier reads the replica
+xrepf vdd 0 vbp vc rr vbr vbr repfollow
 xlobuf vdd 0 lop lon vbn vlob lp ln lobuf
 xquad fp fn lp ln ifp ifn 0 quad
 

@@ -8,6 +8,9 @@ vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
 xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
+
+* replica drain held by its follower, as in the mixer, since the V_CTL amplifier reads the replica
+xrepf vdd 0 vbp vc rr vbr vbr repfollow
 xota vdd 0 rfp rfn vrfb vcg oxp oxn ota
 
 * pins driven differentially, folding nodes held by ammeters

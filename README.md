@@ -5,8 +5,11 @@ fixed-network access chip, built from the SKY130 1.8 V devices. It takes RF from
 square high-side LO and delivers a 110 MHz IF into a next stage of 2 kOhm and 1 pF, both differential.
 The gain moves continuously with V_CTL and in one step of about 6 dB with the mode bit.
 
-A pfet triode-input OTA sets the gain. Its input devices work in triode, so their gm is beta times V_SD,
-and V_CTL sets V_SD through a diode copy of the cascode. The OTA current folds into the sources of an
+A pfet triode-input OTA sets the gain. Its input devices work in triode, so their gm is beta times V_SD.
+An amplifier drives the cascode gate line so that V_SD of a replica of the input device, and of the
+input device with it, follows V_CTL up to a clamp. The clamp comes from a stacked replica of one input
+finger at the input gate bias, so it sits a few tens of mV inside the triode edge at every corner. The
+OTA current folds into the sources of an
 nfet quad whose own current is fixed: the folding sinks carry the quad current plus a copy of the OTA
 current, which a replica biased at the same V_CTL provides. The quad current, the IF common mode and
 the IF DC offset therefore stay put as you move the gain.
@@ -14,7 +17,7 @@ the IF DC offset therefore stay put as you move the gain.
 ```
  vdd ─┬─────────────────────────────┬───────────────────────────────────┐
       │                             │                                   │
- ctl ─┼─► bias: V_CTL diode ─► vcg  ifload  M11, M12 pfet loads ◄── cmfb ◄── ifp, ifn
+ ctl ─┼─► vamp: V_CTL, clamp ─► vcg ifload  M11, M12 pfet loads ◄── cmfb ◄── ifp, ifn
       │                             │  low mode: M13, M14 switch R_lo + C_lo
  rfp ─C─► ota  M1, M2 triode pair   │
  rfn ─C─►      M3, M4 cascodes (vcg)├──► ifp, ifn ──► next stage 2 kOhm ∥ 1 pF
@@ -177,12 +180,15 @@ The top cell is `wanvgm` in `cells/wanvgm.spice`.
 | rfp, rfn | RF input | 0.2 to 2 GHz, AC-coupled on chip, driven through 50 Ohm per side |
 | lop, lon | LO input | square wave, 0.31 to 2.11 GHz, 0.6 V p-p EMF per side through 50 Ohm, AC-coupled on chip |
 | ifp, ifn | IF output | 110 MHz, DC-coupled, common mode VDD - 0.65 V |
-| ctl | control | held at VDD - V_CTL by a source referred to vdd, which supplies 20 uA |
+| ctl | control | held at VDD - V_CTL by a source referred to vdd. A gate input: the amplifier draws no DC current, and a 2 MOhm pull-up to vdd takes V_CTL / 2 MOhm (0.21 uA at most). An open pin gives V_CTL = 0, below the lowest gain setting |
 | hi | logic | high (VDD) selects the high-gain mode |
 | iref | bias | 50 uA sunk into the cell from a source tied to vdd |
 
-V_CTL runs from 0.02 V (lowest gain) to 0.32 V (highest gain), the same range at every corner. The
-range is kept once, in `benches/stimulus.spice`, with the other stimulus values.
+V_CTL runs from 0.04 V (lowest gain) to 0.42 V (highest gain), the same range at every corner. V_SD of
+the input devices follows V_CTL up to the clamp, which lies between about 0.19 V (ss_cold) and 0.29 V
+(ff_hot_low), so the gain is flat over the top of the range at every corner. The top lies about 0.13 V
+above the highest clamp because the amplifier chooses between V_CTL and the clamp smoothly, over a few
+n U_T. The range is kept once, in `benches/stimulus.spice`, with the other stimulus values.
 
 ## Using the gain control
 

@@ -277,3 +277,66 @@ The IF tone was read on a grid of 64 points per IF period, 7.04 GS/s, onto which
 fold. With the IF held by voltage sources the conversion at 1.7 GHz read 1.7 dB high, and in the
 whole mixer the reading moved by up to 0.1 dB near 1.7 GHz with the window's position (model bench,
 tt). Every IF reading now uses 1280 points per IF period, about 140 GS/s.
+
+## Revision B: bias runs before ff_hot_low became a sign-off corner
+
+Before revision B the sign-off corner ff_hot was ff, 85 C and 1.98 V. It is now the crossing
+ff_hot_high, and the sign-off corner ff_hot_low is ff, 85 C and 1.62 V with low resistors and
+capacitors. The notes above that name ff_hot mean the old corner. On revision A the gain at
+ff_hot_low was 11.0 dB at 1 GHz (technique bench there: V_SD of M1 0.211 V at maximum V_CTL, triode
+margin +0.123 V, fold ratio 0.47).
+
+## Clamp at the triode edge
+
+The V_CTL amplifier follows the smaller of V_CTL and a clamp, and the clamp must keep the triode
+margin of M1 (its V_DSsat less its V_SD at maximum V_CTL) between +10 and +60 mV at every corner and
+crossing. Candidates were run in a scratch deck beside the bias cell at the five sign-off corners and the
+four crossings, each against a probe finger of M1 at vrfb.
+
+| clamp top | margin spread over the nine corners |
+|---|---|
+| pfet follower from vrfb at a fixed current, drain at a fixed voltage | 110 to 180 mV |
+| one M1 finger over N wider fingers at vrfb (stacked replica), lower drain held by an nfet follower | 80 to 96 mV |
+| the same stack, lower drain held by an ideal source 0.25 V below its source | 24 mV |
+| the same stack, lower drain held by an lvt pfet on vrfb (kept) | 43 mV |
+
+The fixed-current follower failed because its current density does not follow M1's, and its V_SD
+moved with the supply, so its DIBL shifted the top by tens of mV. The stack runs at the current of
+one M1 finger and so follows M1's density. Its lower fingers still need their drain held near 0.3 V
+below their source, which an lvt pfet with its gate on vrfb does. Seven lower fingers put the margin
+at +30 mV at tt, +55 mV at ss_hot, +32 mV at ss_cold, +56 mV at ff_hot_low and +14 mV at ff_cold
+(technique bench, extracted core). What is left of the spread is the temperature dependence of
+V_DSsat, which no replica at the same gate voltage removes.
+
+## V_SD that missed V_CTL below the clamp
+
+With the amplifier's input pair at 1 uA a square, V_SD of M1 sat 8 to 22 mV below V_CTL = 0.15 V
+(technique bench variant, schematic), because the clamp device on the reference side still carried
+current 35 to 65 mV away from its crossover. At 0.2 uA a square (100/0.5 devices) the pair is in weak
+inversion and the selection narrows to a few n U_T: V_SD is within 5 mV of V_CTL at 0.1 V and within
+2 mV at minimum V_CTL at every corner (row vsd_track). The same selection leaves V_SD a few mV below the
+clamp unless V_CTL is well above it, so the top of the V_CTL range is 0.42 V, about 0.13 V above the
+highest clamp.
+
+The replica's V_SD also stood 2 to 7 mV above M1's, because the replica cascode drain sat at about
+0.3 V while the folding nodes sit near 0.4 V, and the cascode's DIBL follows its drain. The resistor of
+the follower gate line went from 6 to 8 kOhm, which lifts rr to about 0.33 to 0.42 V, and the gap fell
+to 0 to 5 mV.
+
+## V_CTL steps that took 240 ns
+
+The first amplifier had a 40 uA tail. Its loop crossed unity at only 1.4 to 2 MHz at minimum V_CTL (vamp
+bench), because the cascode gate line then sees about 37 pF: the source of M3 follows vcg only in part,
+so the cross-coupled capacitors load it. A full step took more than 300 ns to settle (vstep bench, tt).
+With a 160 uA tail the steps took 150 to 240 ns, because the folding sources were sized for 2 uA/um and
+gave only 86 to 92 uA each, so the cascodes and the output mirror ran on 3 to 9 uA. With 130 uA folding
+sources the steps settle in 53 to 111 ns at the five corners. The cascode gate line then moves at up to
+about 14 mV/ns, faster than the 4 mV/ns that the plan set to protect the replica-mirror follower, but the
+quad current never falls below 0.92 of its DC value during a step (vstep bench), so the follower keeps
+up and needs no more current.
+
+## Start-up with ctl open
+
+An open ctl pin starts near the supply's ground side, since only the 2 MOhm pull-up charges it after the
+ramp. V_SD of M1 falls below its lowest setting 0.94 to 1.40 us after the supply reaches 90%
+(startup_open bench, five corners), and the mixer then sits below its lowest gain with V_CTL near zero.
