@@ -121,6 +121,11 @@ def flat(run):
     return figures
 
 
+# Time from the start of a two-tone run before its window. The gain settles for about 100 ns after
+# the LO starts, and a window that takes in that settling reads IM3 about 64 dB below the tones.
+TWO_TONE_SETTLE = 200e-9
+
+
 def two_tone(path, stim):
     """(input dBm per tone, output tone dBm, output IM3 dBm), the worst side of each."""
     wave = read_table(path)
@@ -129,8 +134,8 @@ def two_tone(path, stim):
                 "im3_low": (2 * first - second, f_lo - (2 * first - second)), "im3_high": (2 * second - first, f_lo - (2 * second - first))}
     time, stop = wave["time"], wave["time"][-1]
     window = 200e-9
-    if stop - time[0] < window:
-        raise MeasureError(f"{path}: the run is shorter than the 200 ns window")
+    if stop - time[0] < TWO_TONE_SETTLE + window:
+        raise MeasureError(f"{path}: the run is shorter than {1e9 * TWO_TONE_SETTLE:.0f} ns of settling and the 200 ns window")
     if_diff, rf_diff = wave["v(ifp)"] - wave["v(ifn)"], wave["v(rfp)"] - wave["v(rfn)"]
     levels = {}
     for name, (rf, intermediate) in products.items():

@@ -126,7 +126,7 @@ def write_two_tone(path, pin_share):
     """Two-tone run whose pins carry pin_share of the EMF that the level in the file's name gives."""
     level = float(path.stem.rsplit("_", 1)[1])
     emf = math.sqrt(200 * 10 ** ((level - 30) / 10))
-    time = np.linspace(0, 220e-9, 44001)
+    time = np.linspace(0, 420e-9, 84001)
     second = F_RF + 10e6
     radio = pin_share * emf * (np.cos(2 * math.pi * F_RF * time) + np.cos(2 * math.pi * second * time))
     intermediate = 0.1 * (np.cos(2 * math.pi * (F_LO - F_RF) * time) + np.cos(2 * math.pi * (F_LO - second) * time))

@@ -9,7 +9,7 @@ from meas.waves import MeasureError, dbm
 STIM = {"f_rf": 1.00e9, "f_lo": 1.11e9, "f_if": 110e6}
 
 
-def write_run(path, tone_v, im3_v, drift_v=0.0, stop=220e-9):
+def write_run(path, tone_v, im3_v, drift_v=0.0, stop=420e-9):
     # differential IF with two tones, one IM3 product and a slow settling drift; RF with two tones
     time = np.linspace(0, stop, int(stop * 40e9) + 1)
     lo, first, second = STIM["f_lo"], STIM["f_rf"], STIM["f_rf"] + 10e6
@@ -37,7 +37,10 @@ def test_im3_on_the_low_side_counts_too(tmp_path):
 
 
 def test_short_run_and_odd_frequency_fail(tmp_path):
+    print("checking that a run too short for its window or its settling fails")
     with pytest.raises(MeasureError):
         post.two_tone(write_run(tmp_path / "short.txt", 0.1, 1e-4, stop=150e-9), STIM)
+    with pytest.raises(MeasureError):
+        post.two_tone(write_run(tmp_path / "unsettled.txt", 0.1, 1e-4, stop=300e-9), STIM)
     with pytest.raises(MeasureError):
         post.spectral(np.linspace(0, 220e-9, 1001), np.zeros(1001), 101.3e6, 220e-9, 200e-9)
