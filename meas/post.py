@@ -328,27 +328,55 @@ def followstep(run):
 
 
 def noise(run):
+    """DSB noise figure from the held output noise over the conversion gain with the LO running.
+
+    The IF output noise comes from .noise with the quad held in either state, and it is taken to be
+    what the switching quad passes, since white noise keeps its power through a commutating switch.
+    The wanted signal reaches the IF from both sidebands at the conversion gain that the bench measures
+    from the RF EMF with the LO running, so the commutation loss is in the figure. It stays an estimate.
+    """
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise MeasureError("SIGNOFF_TEMP is not set")
     path = run / "noise.txt"
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    figures = {}
-    source = 4 * BOLTZMANN * 100.0
+
+    # conversion gain from the differential RF EMF to the IF
+    wave, stim = read_table(run / "noise_conv.txt"), stimulus(run / "noise.stim")
+    if "r_source" not in stim:
+        raise MeasureError("noise.stim gives no r_source")
+    time, stop = wave["time"], wave["time"][-1]
+    rf_periods = math.floor((stop - RF_START) * stim["f_rf"] + 1e-6)
+    if_phasor = tone(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], stop, IF_PERIODS, IF_POINTS_PER_PERIOD)
+    emf_phasor = tone(time, wave["v(rf_emf_p)"] - wave["v(rf_emf_n)"], stim["f_rf"], stop, rf_periods)
+    if not abs(emf_phasor) > 0:
+        raise MeasureError("the conversion run has no RF drive")
+    conversion = abs(if_phasor) / abs(emf_phasor)
+    figures = {"conv_db": db(conversion)}
+
+    # each held state, with the source's own noise moved from the corner's temperature to 290 K
+    source = 4 * BOLTZMANN * 2 * stim["r_source"]
+    held_gains = []
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) != 4 or words[0] != "held" or words[2] != "inoise":
+        if len(words) != 6 or words[0] != "held" or words[2] != "inoise" or words[4] != "onoise":
             raise MeasureError(f"{path}: unreadable line {line!r}")
-        density = float(words[3])
-        added = density ** 2 - source * (temperature + 273.15)
-        # a held quad passes white RF-path noise as the switching one does, over all LO harmonics,
-        # while the wanted sidebands carry 8 / pi^2 of the source noise
-        factor = (1 + added / (source * 290)) * math.pi ** 2 / 8
-        figures[f"nf_held_{'up' if float(words[1]) > 0 else 'down'}_db"] = 10 * math.log10(factor)
-    if len(figures) != 2:
-        raise MeasureError(f"{path}: expected two held states")
-    figures["nf_dsb_db"] = worst(figures, key=max)[1]
+        try:
+            swing, input_density, output_density = float(words[1]), float(words[3]), float(words[5])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable number in {line!r}") from None
+        if not (input_density > 0 and output_density > 0):
+            raise MeasureError(f"{path}: no noise in {line!r}")
+        held_gain = output_density / input_density
+        held_gains.append(held_gain)
+        output = output_density ** 2 + held_gain ** 2 * source * (290 - (temperature + 273.15))
+        factor = output / (2 * conversion ** 2 * source * 290)
+        figures[f"nf_held_{'up' if swing > 0 else 'down'}_db"] = 10 * math.log10(factor)
+    if len(held_gains) != 2 or "nf_held_up_db" not in figures or "nf_held_down_db" not in figures:
+        raise MeasureError(f"{path}: expected one line for each held state")
+    figures["held_gain_db"] = db(min(held_gains))
+    figures["nf_dsb_db"] = worst({name: figures[name] for name in ("nf_held_up_db", "nf_held_down_db")}, key=max)[1]
     return figures
 
 
