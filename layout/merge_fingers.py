@@ -4,8 +4,9 @@
 Magic extracts one device a finger, about 480 in the OTA, which makes the whole-mixer transients
 about ten times slower than the schematic. Fingers that share their gate, body and the pair of
 source and drain nets are one device with nf fingers, so they are written as one instance with the
-summed width and junction areas. Parallel MIM units become one instance with m, and fully shorted
-dummies are dropped. Every wiring capacitor of the extraction is kept as it is.
+summed width and junction areas, and fully shorted dummies are dropped. MIM units, resistors and
+every wiring capacitor of the extraction are kept as they are. A MIM array must stay one instance a
+unit, because copies made with m share one mismatch draw and m on a subcircuit can be dropped.
 
     python3 layout/merge_fingers.py build/extracted/ota.spice build/reduced/ota.spice
 """
@@ -50,7 +51,7 @@ def join_lines(text):
 def merge(text):
     """The merged netlist text and a count of (fingers, devices) for the report."""
     header, tail, kept = None, None, []
-    devices, units = OrderedDict(), OrderedDict()
+    devices = OrderedDict()
     fingers = 0
     for line in join_lines(text):
         words = line.split()
@@ -79,10 +80,9 @@ def merge(text):
             for name in SIZE_KEYS:
                 entry[name] += number(sizes.get(name, "0"))
             entry["nf"] += 1
-        elif head.startswith("x") and "cap_mim" in line:
-            key = tuple(words[1:])
-            units[key] = units.get(key, 0) + 1
         elif head.startswith(("x", "c", "r")):
+            if any(word.lower().startswith("m=") for word in words[1:]):
+                raise ValueError(f"{words[0]} carries m=, which would give its copies one mismatch draw")
             kept.append(line)
         else:
             raise ValueError(f"unexpected line {line!r}")
@@ -93,8 +93,6 @@ def merge(text):
     for index, ((drain, gate, source, body, model, length), entry) in enumerate(devices.items()):
         sizes = " ".join(f"{name}={entry[name]:.6g}" for name in SIZE_KEYS)
         out.append(f"XM{index} {drain} {gate} {source} {body} {model} l={length} nf={entry['nf']} {sizes}")
-    for index, (key, count) in enumerate(units.items()):
-        out.append(f"XC{index} {' '.join(key)} m={count}")
     out += kept
     out.append(tail)
     return "\n".join(out) + "\n", fingers, len(devices)

@@ -45,11 +45,23 @@ def test_mirrored_fingers_merge():
 def test_units_shorts_and_wires():
     text = merge_fingers.merge(EXTRACTED)[0]
     words = lines_of(text)
-    assert ["XC0", "a", "b", "sky130_fd_pr__cap_mim_m3_1", "l=25.6", "w=25.6", "m=2"] in words
+    assert ["X4", "a", "b", "sky130_fd_pr__cap_mim_m3_1", "l=25.6", "w=25.6"] in words
     assert ["C0", "a", "vss", "1.5e-15"] in words
     assert any(line[0] == "X6" for line in words)
     assert not any("vdd vdd vdd vdd" in line for line in text.splitlines())
     assert words[0][:2] == [".subckt", "cell"] and words[-1] == [".ends"]
+
+
+def test_mim_units_stay_apart():
+    print("checking that each MIM unit keeps its own instance and mismatch draw")
+    six = "".join(f"X{10 + index} a b sky130_fd_pr__cap_mim_m3_1 l=25.6 w=25.6\n" for index in range(6))
+    text = merge_fingers.merge(EXTRACTED.replace("C0 a vss", six + "C0 a vss"))[0]
+    units = [words for words in lines_of(text) if "sky130_fd_pr__cap_mim_m3_1" in words]
+    assert sorted(words[0] for words in units) == sorted(["X4", "X5"] + [f"X{10 + index}" for index in range(6)])
+    assert not any(word.startswith("m=") for words in lines_of(text) for word in words)
+    with pytest.raises(ValueError):
+        merge_fingers.merge(EXTRACTED.replace("X5 a b sky130_fd_pr__cap_mim_m3_1 l=25.6 w=25.6",
+                                              "X5 a b sky130_fd_pr__cap_mim_m3_1 l=25.6 w=25.6 m=6"))
 
 
 def test_garbled_netlists_fail(tmp_path):
