@@ -217,8 +217,9 @@ is not matched, so its available-power intercept lies about 6 dB below the pin f
 <!-- end iip3 table -->
 
 The iip3 bench fits the intercept from two tones at 1.00 and 1.01 GHz at three levels at maximum gain
-and four at the lowest gain, and it checks that IM3 rises 2.5 to 3.5 dB per dB between the levels it
-uses. At ff_hot and ff_cold the third-order terms of the triode input and the cascode cancel, so IM3
+and three at the lowest gain, and it checks that IM3 rises 2.5 to 3.5 dB per dB between the levels it
+uses. Each two-tone run lasts 420 ns and only its last 200 ns are read, because the gain is still
+settling from the start of the LO during the first 100 ns. At ff_hot and ff_cold the third-order terms of the triode input and the cascode cancel, so IM3
 rises faster than 3 dB per dB at maximum gain. The bench then reports the lowest extrapolation over
 the levels, which is a lower bound of the intercept. The spectrum below is one level of the iip3 run
 at tt.
@@ -233,10 +234,15 @@ every product. The bins next to each tone are the window's own skirt.
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise
 figure is an estimate. The noise bench holds the quad in each of its two states through the LO
 buffer's output resistance and runs .noise at 110 MHz against a 100 Ohm differential source. A held
-quad passes the white noise of the RF path as the switching quad does, while the wanted sidebands
-carry 8 / pi^2 of the source noise, so the held figure is raised by 10 log10(pi^2 / 8), or 0.91 dB,
-to give the DSB figure. The worse of the two held states is reported as `nf_dsb`, a stretch row of
-the table above. The estimate leaves out the noise that the switching quad adds at its crossovers.
+quad passes the white noise of the RF path as the switching quad does, so the held IF output noise
+stands for the output noise with the LO running. In the same netlist, a 60 ns transient then links
+the LO buffer to the quad gates and measures the conversion gain from the RF EMF at 1 GHz to the IF.
+The DSB figure is the held output noise, with the source's share taken at 290 K, over twice the
+source noise times the square of that conversion gain. The commutation loss of the quad is therefore
+in the figure. The worse of the two held states is reported as `nf_dsb`, a stretch row of the table
+above. At tt this gives 10.0 dB, where the older reading, the held figure raised by pi^2 / 8, gave
+9.5 dB (noise bench, extracted core). The estimate leaves out the noise that the switching quad adds
+at its crossovers.
 
 ## Using the gain control
 

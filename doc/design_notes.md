@@ -242,7 +242,84 @@ The gain at ff_hot_low is the miss listed as crossing_gain. It was 11.7 dB in th
 whose overdrive is largest at the fast corners. At ff_hot_passive_high the IM3 rose only 1.4 and
 2.2 dB per dB, near the floor of the run (about 64 dB below the tones at -32 dBm), so the fit found
 no pair of levels and no bound. The level-by-level extrapolations there are -0.3, +3.6 and +5.7 dBm
-at -32, -27 and -22 dBm per tone. That miss is listed as iip3_crossing.
+at -32, -27 and -22 dBm per tone. The reading was bent by the LO start-up, and the fit finds +6.73 dBm
+there with longer runs (see IIP3 window inside the LO start-up).
+
+## IIP3 window inside the LO start-up
+
+At the crossing ff, 85 C, 1.98 V with high passives the IM3 of the 220 ns two-tone runs read 64 dB
+below the tones at -32 dBm and rose only 1.43 and 2.18 dB per dB, so the fit found no pair (iip3 bench,
+`signoff sim sweeps/crossings.toml iip3 --corner ff_hot_passive_high`, extracted core). Single runs
+of that deck at -32 and -27 dBm per tone, read with the bench's own Hann window, found the cause.
+
+| run | IM3 at -32 dBm | IM3 at -27 dBm | IM3 slope | empty bins at -32 dBm |
+|---|---|---|---|---|
+| 220 ns, 5 ps step, window from 20 ns (as before) | -64.1 dBc | -61.9 dBc | 1.43 | -81 dBc |
+| 220 ns, 1 ps step | -64.1 dBc | -62.0 dBc | 1.42 | -81 dBc |
+| 420 ns, 5 ps step, window from 20 to 220 ns | -64.1 dBc | -61.9 dBc | 1.43 | -81 dBc |
+| 420 ns, 5 ps step, window from 220 to 420 ns | -78.7 dBc | -68.1 dBc | 3.11 | -116 dBc |
+| 420 ns, 10 ps step, window from 220 to 420 ns | -78.4 dBc | -67.9 dBc | 3.11 | -108 dBc |
+
+The time step does not set the floor. The run starts from an operating point with the LO sources
+at zero, and the gain then rises by about 0.025 dB over the first 100 ns as the bias settles around
+the running LO. That slow change of the tones leaks into the IM3 bins, and a 400 ns Hann window from
+20 ns still read a slope of 2.77. Each two-tone run now lasts 420 ns at a 5 ps step, and only its last
+200 ns are read. `meas/post.py` refuses a two-tone window that starts less than 200 ns into the run.
+The 10 ps step would have kept the old run time, but it moved the intercept by 0.12 dB, so 5 ps was
+kept. With IM3 at -21 dBm clear of the floor, the level of -6 dBm at the lowest gain was dropped. It
+was never the chosen pair, and the intercept at the lowest gain is the same to 0.001 dB with or
+without it at all nine corners.
+
+The intercepts below come from `signoff sim sweeps/crossings.toml iip3 -j 2` (extracted core), with
+the pair of levels that the fit used. Moving the window 40 ns earlier changed no IM3 reading at
+maximum gain by more than 0.4 dB at any corner.
+
+| corner | IIP3 at maximum gain | IM3 slope | pair | before | IIP3 at lowest gain | IM3 slope |
+|---|---|---|---|---|---|---|
+| tt | +1.29 dBm | 3.03 | -32, -27 dBm | +1.42 dBm | +8.76 dBm | 2.99 |
+| ss_hot | +1.91 dBm | 3.04 | -32, -27 dBm | +1.13 dBm | +10.84 dBm | 3.00 |
+| ss_cold | -1.71 dBm | 3.07 | -32, -27 dBm | -1.45 dBm | +6.71 dBm | 3.00 |
+| ff_hot_low | +4.14 dBm | 2.99 | -32, -27 dBm | +4.39 dBm | +12.06 dBm | 3.01 |
+| ff_cold | +0.37 dBm, lower bound | 5.55 | none cubic | +0.54 dBm, lower bound | +7.54 dBm | 3.01 |
+| ff_hot_high | +2.23 dBm, lower bound | 3.98 | none cubic | -0.47 dBm, lower bound | +12.15 dBm | 3.02 |
+| ss_cold_passive_low | -1.08 dBm | 3.02 | -32, -27 dBm | -0.62 dBm | +6.95 dBm | 3.00 |
+| ff_hot_passive_high | +6.73 dBm | 3.10 | -27, -22 dBm | no fit | +11.46 dBm | 3.01 |
+| ss_hot_high | +4.93 dBm | 3.04 | -32, -27 dBm | +3.48 dBm | +10.66 dBm | 3.02 |
+
+The settling had also bent the cubic pairs that passed before. At ss_cold the intercept fell from
+-1.45 to -1.71 dBm, 0.29 dB above the iip3 row. At ff_cold and ff at 85 C and 1.98 V no pair is cubic
+even in the settled window. There the fifth- and seventh-order products at 80, 130, 70 and 140 MHz are
+as large as IM3 at -32 dBm (at ff_cold, 80 MHz reads -102 dBV against -105 dBV at 90 MHz in a 400 ns
+window), so the third-order term nearly cancels and IM3 does not rise at 3 dB per dB. A relative
+tolerance of 1e-5, vntol of 1e-8 V with abstol of 1e-14 A, or a 2 ps step moved that IM3 by about 1 dB
+at ff_hot_high and left its slope from -32 to -27 dBm at 1.7, so it is the circuit and not the
+simulator. The fit returns the lowest extrapolation over the levels as a lower bound there, as
+before.
+
+On a machine shared with other runs, the bench took 104 to 138 s a corner before and 216 to 250 s
+after, with seven runs each and two corners at a time. Without the level of -6 dBm it runs six
+two-tone runs and the swing run.
+
+## Noise figure without the commutation loss
+
+The noise estimate raised the held figure by 10 log10(pi^2 / 8), which assumes that the quad passes
+exactly 2 / pi of the held gain to the IF. The lofold bench gives -1.0 dB against that at tt and
+-2.75 dB at the fast hot corner. The noise bench now links the LO buffer to the quad gates of the
+same netlist for a 60 ns transient and reads the conversion gain from the RF EMF to the IF as the mix
+bench does. The DSB figure is the held output noise, with the source's share moved to 290 K, over
+twice the source noise times that conversion gain squared. At tt it gives 10.0 dB against 9.5 dB
+before (noise bench, extracted core), with a conversion of 16.8 dB from the EMF against 21.3 dB of
+held gain at 110 MHz, 0.52 dB below the ideal 2 / pi.
+
+## MIM arrays merged into one instance
+
+`layout/merge_fingers.py` wrote the six MIM units of each OTA capacitor as one instance with m=6. The
+copies then shared one mismatch draw, so the array's sigma was that of one unit, and m on a
+subcircuit can be dropped by ngspice. The merger now merges MOS fingers only, keeps every MIM unit as
+its own instance and refuses an instance that carries m=. The merged OTA still matches its schematic
+(the check that `signoff sim` runs on a given extraction, netgen: circuits match uniquely) with 24
+units, and the mix bench at tt reads 17.11 dB on it. Note that the OTA schematic itself still writes
+each capacitor as one instance with m=6.
 
 ## Model read high at 2 GHz from the held-IF conversion
 
