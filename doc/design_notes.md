@@ -296,9 +296,10 @@ at ff_hot_high and left its slope from -32 to -27 dBm at 1.7, so it is the circu
 simulator. The fit returns the lowest extrapolation over the levels as a lower bound there, as
 before.
 
-On a machine shared with other runs, the bench took 104 to 138 s a corner before and 216 to 250 s
-after, with seven runs each and two corners at a time. Without the level of -6 dBm it runs six
-two-tone runs and the swing run.
+The table above was run with the level of -6 dBm still in place. Without it the bench gives the same
+figures at tt, ff_cold and ff_hot_passive_high. On a machine shared with other runs, with the old and
+the new bench side by side, it took 194 s at tt against 127 s before and 201 s at ff_cold against
+114 s.
 
 ## Noise figure without the commutation loss
 
