@@ -4,13 +4,13 @@
 vprobe vlg_drive vlg_load dc 0
 
 * LO buffer, linked to the core only for the conversion run
-* Its tail bias is the core's own vbn line, reached by its flattened name. While the LO is held,
+* Its tail bias is the core's vbn line. While the LO is held,
 * every link is open, so the noise runs see the held core alone.
 .param r_link=1e12
 .csparam a_rf={a_rf}
 .csparam r_source={r_source}
 xlobuf vdd 0 lop lon vbn_link vlob_link lp_link ln_link lobuf
-rlinkvbn xcore.vbn vbn_link {r_link}
+rlinkvbn vbn vbn_link {r_link}
 rlinkvlob vlob vlob_link {r_link}
 rlinkp lp_link lp {r_link}
 rlinkn ln_link ln {r_link}

@@ -3,9 +3,20 @@
 .subckt ota vdd vss rfp rfn vrfb vcg oxp oxn
 
 * RF coupling, 8 pF, large against the input gate of the 576 um devices
-* Six 25.6 um MIM units each, top plate on the RF pin.
-xcin1 rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
-xcin2 rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
+* Six 25.6 um MIM units each, top plate on the RF pin, as separate instances so that each unit
+* gets its own mismatch draw.
+xcin1a rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin1b rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin1c rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin1d rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin1e rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin1f rfp g1 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin2a rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin2b rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin2c rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin2d rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin2e rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xcin2f rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 
 * Gate bias from vrfb, about 19 kOhm for a corner near 1 MHz
 xrb1 vrfb g1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
@@ -31,7 +42,17 @@ xrc3 vcg c3 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=3.2
 xrc4 vcg c4 vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=3.2
 
 * Cross-coupled regulation, 8 pF against about 2.8 pF at each cascode gate (coupling 0.74)
-xc5 s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
-xc6 s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 m=6
+xc5a s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc5b s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc5c s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc5d s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc5e s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc5f s1 c4 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc6a s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc6b s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc6c s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc6d s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc6e s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
+xc6f s2 c3 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 
 .ends ota
