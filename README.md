@@ -169,6 +169,7 @@ Other targets:
 | `make logic`, `make logic-test` | the controller in Icarus, its tests against the Python mirror, and the reset test |
 | `make flow` | the controller through the stock OpenROAD flow, work folders in `build/flow/` |
 | `make crossings` | the shortest benches at four crossings of the supply, temperature and passive ranges, outside CI (results in `doc/design_notes.md`) |
+| `make iref` | the gain and technique benches with iref 10% low and 10% high at the five sign-off corners, outside CI (results in `doc/design_notes.md`) |
 
 ## Ports
 
