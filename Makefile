@@ -106,4 +106,4 @@ datasheet: deps
 # the shortest bench of each block at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ff_hot_high,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high
 crossings: deps
-	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique --corner $(CROSSINGS) -j $(JOBS)
+	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique lotail --corner $(CROSSINGS) -j $(JOBS)

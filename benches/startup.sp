@@ -14,6 +14,10 @@ set wr_singlescale
 set wr_vecnames
 tran 50p 3u
 wrdata startup.txt v(vdd) v(ifp) v(ifn) i(vvdd)
+
+* show that the LO tail reference has started: its replica voltage and the gate swing at the end
+meas tran lo_ref_end_v avg v(xdut.xlobuf.xref.x) from=2.9u to=3u
+meas tran lo_gate_pp_end_v pp v(xdut.lp) from=2.9u to=3u
 echo "f_lo $&f_lo" > startup.stim
 echo "vdd $&supply" >> startup.stim
 .endc

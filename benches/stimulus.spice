@@ -14,6 +14,9 @@
 * LO drive, EMF per side, 40 ps 10-90% edges
 .param lo_pp=0.6 lo_ramp=50p
 
+* quad gate swing p-p at tt, LO 1.11 GHz (flat bench, lobuf schematic), the reference of the lo_swing row
+.param lo_swing_tt=0.507
+
 * IF next stage, differential
 .param r_next=2k c_next=1p
 
@@ -30,6 +33,7 @@
 .csparam vctl_max={vctl_max}
 .csparam vctl_min={vctl_min}
 .csparam supply={vdd}
+.csparam lo_swing_tt={lo_swing_tt}
 
 * output resistance of the LO buffer seen by a quad gate, for benches that hold the LO
 .param r_lo_out=400

@@ -99,10 +99,11 @@ def band_minimum(gains):
 
 
 def flat(run):
-    gains = {}
+    gains, paths = {}, {}
     for path in sorted(glob.glob(str(run / "flat_*.txt"))):
         gigahertz = float(Path(path).stem.split("_", 1)[1]) / 1e9
         gains[gigahertz] = gain_of(path, Path(path).with_suffix(".stim"))[0]
+        paths[gigahertz] = Path(path)
     lowest = band_minimum(gains)
     reference = next(value for point, value in gains.items() if abs(point - 0.5) < 1e-9)
     deviations = {f"{point:g} GHz": value - reference for point, value in gains.items()}
@@ -111,14 +112,48 @@ def flat(run):
     figures |= {f"g_{round(point * 1000)}mhz_db": value for point, value in gains.items()}
 
     # time the quad gate edges at the highest LO, over the second half of the run
-    top = max(glob.glob(str(run / "flat_*.txt")), key=lambda path: float(Path(path).stem.split("_", 1)[1]))
-    wave = read_table(top)
+    wave = read_table(paths[max(paths)])
     times = []
-    for gate in ("v(xdut.lp)", "v(xdut.ln)"):
-        rise, fall, swing = edges(wave["time"], wave[gate], wave["time"][-1] / 2)
+    for gate in QUAD_GATES:
+        rise, fall, swing = edges(wave["time"], column(wave, gate), wave["time"][-1] / 2)
         times += [rise, fall]
     figures |= {"lo_edge_ps": 1e12 * max(times), "lo_gate_pp_v": swing}
+
+    # read the gate swing and the LO tail at the design point, RF 1 GHz
+    design = next((path for point, path in paths.items() if abs(point - SWING_POINT_GHZ) < 1e-9), None)
+    if design is None:
+        raise MeasureError(f"no flat run at {SWING_POINT_GHZ} GHz for the gate swing")
+    figures |= lo_swing(read_table(design), stimulus(design.with_suffix(".stim")))
     return figures
+
+
+QUAD_GATES = ("v(xdut.lp)", "v(xdut.ln)")
+SWING_POINT_GHZ = 1.0
+
+
+def column(wave, name):
+    if name not in wave:
+        raise MeasureError(f"the waveform has no column {name}")
+    return wave[name]
+
+
+def lo_swing(wave, stim):
+    """Quad gate swing against its tt value, and the LO tail's lowest V_DS - V_DSsat over the last LO period.
+
+    The swing is the mean of both gates' two-level swings over the second half of the run.
+    """
+    if "lo_swing_tt" not in stim or not stim["lo_swing_tt"] > 0:
+        raise MeasureError("the stimulus gives no positive lo_swing_tt")
+    if "f_lo" not in stim:
+        raise MeasureError("the stimulus gives no f_lo")
+    time = wave["time"]
+    swing = float(np.mean([edges(time, column(wave, gate), time[-1] / 2)[2] for gate in QUAD_GATES]))
+    start = time[-1] - 1 / stim["f_lo"]
+    if start < time[0]:
+        raise MeasureError("the run is shorter than one LO period")
+    inside = time >= start
+    headroom = column(wave, "v(xdut.xlobuf.tail)")[inside] - column(wave, "tail_vdsat")[inside]
+    return {"lo_swing_v": swing, "lo_swing_ratio": swing / stim["lo_swing_tt"], "tail_headroom_v": float(np.min(headroom))}
 
 
 def two_tone(path, stim):

@@ -1,0 +1,53 @@
+* lotail: loop gain of the LO buffer's tail reference, broken at its gate line by Tian's probe
+.include ../cells/bias.spice
+.include ../cells/lobuf.spice
+.include stimulus.spice
+
+vvdd vdd 0 {vdd}
+vctl vdd ctl {vctl_max}
+iref vdd iref {i_ref}
+xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+
+* reference alone, its tail diode loaded by the tail gate as in lobuf
+xref vdd 0 vbn drive gate nd loref
+xtail tail nd 0 0 sky130_fd_pr__nfet_01v8 w=600 l=1 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+vtail tail 0 dc 0.35
+vprobe drive gate dc 0 ac 1
+iprobe 0 drive dc 0 ac 0
+
+.control
+set num_threads=1
+
+* voltage injection, then current injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 1k 20g
+set voltage_run = $curplot
+let vx1 = v(drive)
+let ix1 = i(vprobe)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1k 20g
+let vx2 = v(drive)
+let ix2 = i(vprobe)
+
+* combine the runs and read the first unity crossing
+let loop = -1/(1 - 1/(2*({$voltage_run}.ix1*vx2 - {$voltage_run}.vx1*ix2) + {$voltage_run}.vx1 + ix2))
+let magnitude = abs(loop)
+let phase = 180/pi*cph(loop)
+let phase = phase - 360*floor(phase[0]/360 + 0.5)
+meas ac ugf when magnitude=1 cross=1
+meas ac phase_at_ugf find phase when magnitude=1 cross=1
+let pm = 180 + phase_at_ugf
+let gain_db = db(magnitude[0])
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm"
+echo "loop_gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+
+* replica voltage, the V_GS that sets the swing
+op
+let x_v = v(xref.x)
+echo "vx_v = $&x_v"
+.endc
+.end
