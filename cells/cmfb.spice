@@ -48,6 +48,6 @@ xc3 ifn vlg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * wire-load estimates, sense and reference nodes, and the Miller capacitors' bottom plates on vlg
 cwvs vs vss 5f
 cwvr vr vss 5f
-cwvlg vlg vss 11f
+cwvlg vlg vss 2f
 
 .ends cmfb

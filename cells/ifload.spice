@@ -31,8 +31,9 @@ cwifp ifp vss 20f
 cwifn ifn vss 20f
 cwvlg vlg vss 15f
 
-* C_lo bottom plates, about 0.1 pF for each 30 um unit, which the kit's MIM model leaves out
-cwm13 m13 vss 1.1p
-cwm14 m14 vss 1.1p
+* C_lo bottom plates, about 0.02 fF/um2 as Magic extracts under the OTA's MIM units, which the kit's
+* MIM model leaves out
+cwm13 m13 vss 0.2p
+cwm14 m14 vss 0.2p
 
 .ends ifload

@@ -46,14 +46,15 @@ xrbp vlob lp vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 xrbn vlob ln vss sky130_fd_pr__res_high_po w=0.35 l=9.1
 
 * Wire-load estimates
-* The kit's MIM model has no bottom plate, so about 0.1 pF per 30 x 30 um unit is added on the
-* metal 3 plate (54 fF on each output, 27 fF on each LO pin) besides the routing.
-cwoutp outp vss 74f
-cwoutn outn vss 74f
+* The kit's MIM model has no bottom plate, so about 0.02 fF/um2 is added on the metal 3 plate (10 fF
+* on each output, 5 fF on each LO pin) besides the routing. That is what Magic extracts under the
+* OTA's MIM units.
+cwoutp outp vss 30f
+cwoutn outn vss 30f
 cwlp lp vss 15f
 cwln ln vss 15f
-cwlop lop vss 27f
-cwlon lon vss 27f
+cwlop lop vss 5f
+cwlon lon vss 5f
 
 .ends lobuf
 
@@ -97,8 +98,8 @@ xrr11 r10 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.53
 xmcopy nd gate vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Wire-load estimates, with the 54 fF bottom plate of xcc on x
-cwx x vss 64f
+* Wire-load estimates, with the 10 fF bottom plate of xcc on x
+cwx x vss 20f
 cwnd nd vss 10f
 
 .ends loref

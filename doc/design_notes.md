@@ -270,8 +270,8 @@ kept. With IM3 at -21 dBm clear of the floor, the level of -6 dBm at the lowest 
 was never the chosen pair, and the intercept at the lowest gain is the same to 0.001 dB with or
 without it at all nine corners.
 
-The intercepts below come from `signoff sim sweeps/crossings.toml iip3 -j 2` (extracted core), with
-the pair of levels that the fit used. Moving the window 40 ns earlier changed no IM3 reading at
+The intercepts below come from `signoff sim sweeps/crossings.toml iip3 -j 2` (extracted core) on the
+bias of revision A, before the V_CTL amplifier and the clamp, with the pair of levels that the fit used. Moving the window 40 ns earlier changed no IM3 reading at
 maximum gain by more than 0.4 dB at any corner.
 
 | corner | IIP3 at maximum gain | IM3 slope | pair | before | IIP3 at lowest gain | IM3 slope |
@@ -309,7 +309,7 @@ exactly 2 / pi of the held gain to the IF. The lofold bench gives -1.0 dB agains
 same netlist for a 60 ns transient and reads the conversion gain from the RF EMF to the IF as the mix
 bench does. The DSB figure is the held output noise, with the source's share moved to 290 K, over
 twice the source noise times that conversion gain squared. At tt it gives 10.0 dB against 9.5 dB
-before (noise bench, extracted core), with a conversion of 16.8 dB from the EMF against 21.3 dB of
+before (noise bench, extracted core, bias of revision A), with a conversion of 16.8 dB from the EMF against 21.3 dB of
 held gain at 110 MHz, 0.52 dB below the ideal 2 / pi.
 
 ## MIM arrays merged into one instance
@@ -319,8 +319,8 @@ copies then shared one mismatch draw, so the array's sigma was that of one unit,
 subcircuit can be dropped by ngspice. The merger now merges MOS fingers only, keeps every MIM unit as
 its own instance and refuses an instance that carries m=. The merged OTA still matches its schematic
 (the check that `signoff sim` runs on a given extraction, netgen: circuits match uniquely) with 24
-units, and the mix bench at tt reads 17.11 dB on it. Note that the OTA schematic itself still writes
-each capacitor as one instance with m=6.
+units, and the mix bench at tt reads 17.11 dB on it. The OTA schematic now writes the units as six
+instances as well.
 
 ## Model read high at 2 GHz from the held-IF conversion
 
@@ -418,3 +418,41 @@ up and needs no more current.
 An open ctl pin starts near the supply's ground side, since only the 2 MOhm pull-up charges it after the
 ramp. V_SD of M1 falls below its lowest setting 0.94 to 1.40 us after the supply reaches 90%
 (startup_open bench, five corners), and the mixer then sits below its lowest gain with V_CTL near zero.
+
+## LO swing that followed the resistor corner
+
+The LO tail was a fixed 3 mA into res_high_po loads, so the gate swing followed the resistor corner,
+from 0.83 to 1.18 of its tt value (flat bench, five corners and four crossings). The tail current is
+now set inside lobuf by a small loop (loref): an nfet held at the vbn density, near its
+zero-temperature-coefficient point, gives a V_GS of 0.88 to 0.92 V over the corners, and a pfet pass
+device holds the top of an 11-unit replica of the load resistor at that voltage. Half the pass current
+feeds a diode that the tail mirrors 60 times, and each load is four units of the replica's resistor,
+so the swing is about 0.68 V_GS and the resistor corner drops out. The swing now stays within 0.95 to
+1.04 of its tt value (row lo_swing). Failures met on the way, each in whole-mixer design decks at LO
+1.11 GHz on the bias of revision A:
+
+- With the tail mirror at L = 0.5 um, the diode at about 0.8 V and the tail at about 0.35 V moved the
+  ratio from 58 to 65 over the corners. L = 1 um fixed it.
+- A diode of 5 um fingers against a tail of 10 um fingers made the ratio 6% high, spread by 6% over
+  the corners, from narrow-width effects. The diode now uses the tail's finger width.
+- The loop had no compensation and a margin of -14 to -27 deg. A 1 pF Miller capacitor across the pass
+  device gives 77 to 79 deg (lotail bench, Tian's probe at the pass device's gate). The capacitor must
+  sit on the gate side of the probe, because on the drive side it forms a local loop of its own and
+  the reading is meaningless.
+- With a bottom-plate estimate of 0.1 pF per 30 um unit on the outputs, the gate edges slowed from 76
+  to 88 ps at tt and the IF common-mode ripple rose (see the next section for the estimate kept). A 72 um pair made it worse (96.5 ps at ss_hot, ripple 81.2 mV at ff_cold), so the
+  pair is one quad switch wide, 48 um, which still leaves the tail at least 0.047 V above its V_DSsat at
+  the crossover (tail_headroom, ff_hot_low).
+
+A tt swing of 0.466 V instead of 0.507 V brought the ripple to 71.2 mV at worst but cost 0.3 dB of gain
+at ff_hot_low, so the larger swing was kept and cm_ripple stays listed.
+
+## MIM bottom plates
+
+The kit's MIM model has no bottom plate, so the schematic cells carry it in their wire loads. An
+estimate of 0.1 pF for each 30 um unit on the C_lo branches of the IF load put 20 pF in series with
+1.1 pF on each IF node in high mode, where the low-mode switches are open, and the gain at 1 GHz fell by
+1.7 dB at tt (gain bench). Magic's extraction of the drawn OTA gives 76.6 fF from g1 to vss under its
+six 25.6 um coupling units, about 0.02 fF/um2, five times less. The wire loads of the IF load, the CMFB
+and the LO buffer now use that figure (0.2 pF under each C_lo), and the gain at tt is 16.0 dB (gain
+bench, extracted core).
