@@ -1,12 +1,16 @@
 * lotail: loop gain of the LO buffer's tail reference, broken at its gate line by Tian's probe
 .include ../cells/bias.spice
+.include ../cells/vamp.spice
+.include ../cells/repfollow.spice
 .include ../cells/lobuf.spice
 .include stimulus.spice
 
 vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
-xbias vdd 0 iref ctl vcg vrfb vlob vcm vbn vbp vc rr bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
+xrepf vdd 0 vbp vc rr vbr vbr repfollow
 
 * reference alone, its tail diode loaded by the tail gate as in lobuf
 xref vdd 0 vbn drive gate nd loref

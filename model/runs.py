@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meas.post import OFFSET_PERIODS, gain_of, stimulus, two_tone
+from meas.post import OFFSET_PERIODS, TWO_TONE_SETTLE, gain_of, stimulus, two_tone
 from meas.waves import MeasureError, average, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -125,7 +125,8 @@ def gain_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):
 
 
 # two-tone runs hold 200 ns of whole periods of every product after 20 ns of settling, as the iip3 bench does
-TWO_TONE_STOP = 220e-9
+# the two-tone reading skips the run's first TWO_TONE_SETTLE, where the LO's start bends the IM3 bins
+TWO_TONE_STOP = TWO_TONE_SETTLE + 220e-9
 
 
 def two_tone_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):

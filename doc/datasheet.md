@@ -6,8 +6,11 @@ a 110 MHz IF into a next stage of 2 kOhm and 1 pF, both differential. You set th
 with V_CTL and in one step of about 6 dB with the mode input hi. The IF common mode, the quad current
 and the IF DC offset stay put as you move the gain.
 
-The RF transconductor is a pfet OTA whose input pair works in triode, so its gm is beta times V_SD,
-and V_CTL sets V_SD through a diode copy of the cascode. The OTA current folds into the sources of an
+The RF transconductor is a pfet OTA whose input pair works in triode, so its gm is beta times V_SD.
+An amplifier drives the cascode gate line so that V_SD of a replica of the input device, and of the
+input device with it, follows V_CTL up to a clamp taken from a stacked replica of one input finger at
+the input gate bias. The clamp keeps the input devices a few tens of mV inside the triode edge at every
+corner. The OTA current folds into the sources of an
 nfet quad whose own current is fixed. The folding sinks carry the quad current plus a copy of the OTA
 current, which a replica biased at the same V_CTL provides, so the quad and the IF load see the same
 DC currents at every gain setting.
@@ -21,7 +24,7 @@ a mode and a V_CTL code, from tables that flatten the gain over the RF band. A V
 ```
  vdd ─┬─────────────────────────────┬───────────────────────────────────┐
       │                             │                                   │
- ctl ─┼─► bias: V_CTL diode ─► vcg  ifload  M11, M12 pfet loads ◄── cmfb ◄── ifp, ifn
+ ctl ─┼─► vamp: V_CTL, clamp ─► vcg ifload  M11, M12 pfet loads ◄── cmfb ◄── ifp, ifn
       │                             │  low mode: M13, M14 switch R_lo + C_lo
  rfp ─C─► ota  M1, M2 triode pair   │
  rfn ─C─►      M3, M4 cascodes (vcg)├──► ifp, ifn ──► next stage 2 kOhm ∥ 1 pF
@@ -35,8 +38,8 @@ a mode and a V_CTL code, from tables that flatten the gain over the RF band. A V
 
 The OTA and the quad form the drawn core. The peaking coil (lpk) is a model of a 4 nH inductor with a Q of 8,
 damped by a kit resistor, and it is placed outside the drawn core. The LO buffer (lobuf), the IF load
-(ifload), the common-mode loop (cmfb), the sinks, the two sink-line followers and the bias are
-schematics with junction areas and estimated wire loads.
+(ifload), the common-mode loop (cmfb), the sinks, the two sink-line followers, the V_CTL amplifier
+(vamp) and the bias are schematics with junction areas and estimated wire loads.
 
 ## Ports
 
@@ -49,7 +52,7 @@ The top cell is `wanvgm` in `cells/wanvgm.spice`, with its ports in this order.
 | rfp, rfn | RF input | 0.2 to 2 GHz, AC-coupled on chip (8 pF), gates biased inside |
 | lop, lon | LO input | square wave at RF plus 110 MHz, AC-coupled on chip |
 | ifp, ifn | IF output | 110 MHz, DC-coupled, common mode held near VDD - 0.65 V |
-| ctl | control | held at VDD - V_CTL by a source referred to vdd, which supplies about 20 uA into the cell |
+| ctl | control | held at VDD - V_CTL by a source referred to vdd. A gate input: the amplifier draws no DC current, and a 2 MOhm pull-up to vdd takes V_CTL / 2 MOhm (0.21 uA at most). An open pin gives V_CTL = 0, below the lowest gain setting |
 | hi | logic | VDD selects the high-gain mode, vss the low-gain mode |
 | iref | bias | 50 uA sunk into the cell from a source tied to vdd |
 
@@ -66,7 +69,7 @@ in `benches/stimulus.spice`.
 | LO source | square wave, 0.6 V p-p EMF per side through 50 Ohm, 40 ps 10-90% edges |
 | LO frequency | 0.31 to 2.11 GHz (high-side, RF plus 110 MHz) |
 | IF load | 2 kOhm and 1 pF, differential |
-| V_CTL | 0.02 V (lowest gain) to 0.32 V (highest gain), the same range at every corner |
+| V_CTL | 0.04 V (lowest gain) to 0.42 V (highest gain), the same range at every corner |
 | Bias reference | 50 uA into iref |
 
 The sign-off holds every row at the five corners below. The offset rows are run over 30 fixed-seed
@@ -77,12 +80,12 @@ mismatch samples at tt, ss_hot and ss_cold.
 | tt | tt | 1.8 V | 27 C | typical |
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ss_cold | ss | 1.62 V | -40 C | high |
-| ff_hot | ff | 1.98 V | 85 C | low |
+| ff_hot_low | ff | 1.62 V | 85 C | low |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-The sign-off corners do not hold every crossing of the supply and temperature ranges. Four crossings
-were run once with `make crossings`, and at ff, 85 C and 1.62 V the gain falls below 12 dB. That miss
-is listed among the open items below as `crossing_gain`, with its figures.
+The sign-off corners do not hold every crossing of the supply and temperature ranges. Four more
+(ff at 85 C and 1.98 V, ss at -40 C with low passives, ff at 85 C and 1.98 V with high passives, and ss
+at 85 C and 1.98 V) were run once with `make crossings`, and their results are in the design notes.
 
 ## Performance
 
@@ -246,7 +249,9 @@ at its crossovers.
 
 ## Using the gain control
 
-V_CTL runs from 0.02 V to 0.32 V, and higher V_CTL gives more gain. In high mode (hi at VDD) and in
+V_CTL runs from 0.04 V to 0.42 V, and higher V_CTL gives more gain up to the clamp, which lies between
+about 0.19 V (ss_cold) and 0.29 V (ff_hot_low). Above the clamp the gain stays flat, so the top of the
+range gives the highest gain at every corner, and the tables end where the gain stops rising. In high mode (hi at VDD) and in
 low mode (hi at vss) the gain sweeps the same way, and the low-mode branches lower the IF load for a
 step of about 6 dB. The two modes overlap by the `overlap` row of the table, the gain of low mode at
 maximum V_CTL less that of high mode at minimum V_CTL, so every gain inside the overlap can be reached
@@ -262,9 +267,11 @@ The spread over the mismatch samples is drawn below.
 
 ![offset over the mismatch samples](offset_spread.png)
 
-A step of V_CTL down to its minimum settles within about 100 ns. A step back up to its maximum takes
-200 to 270 ns, because only the 20 uA of the V_CTL diode pulls the cascode gate line down (offset
-bench, extracted core, listed as `vctl_step`). Allow this time before you rely on the new gain.
+A full step of V_CTL either way settles within the `vstep_settle` row (150 ns at most), and the quad
+current stays above half its DC value while it does (`vstep_quad`). Allow this time before you rely on
+the new gain. ctl is a gate input, so a driver of 10 kOhm moves the gain by less than the `ctl_driver`
+row's 0.1 dB. An open ctl pin is pulled to vdd, which gives V_CTL = 0 and less gain than the lowest
+setting, and the mixer reaches that state within the `startup_open` row after power-up.
 
 The common-mode loop holds the IF common mode in both modes and at both ends of the V_CTL range, with
 the quad balanced or held in either state. Its loop gain at tt is drawn below.
@@ -277,7 +284,8 @@ the quad balanced or held in either state. Its loop gain at tt is drawn below.
 and each table covers the whole overlap. For each request it chooses the mode first, with hysteresis
 inside the overlap, and then interpolates bilinearly in that mode's table only, along frequency at the
 two nearest gains and then along gain. It rounds once at the end. The code drives V_CTL through a
-VDD-referred converter that you provide, which must supply the 20 uA that flows into ctl.
+VDD-referred converter that you provide. ctl draws no DC current beyond its 2 MOhm pull-up, so a
+resistor-string converter of up to 10 kOhm can drive it.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
