@@ -193,12 +193,12 @@ n U_T. The range is kept once, in `benches/stimulus.spice`, with the other stimu
 
 ## Using the gain control
 
-In high mode the gain at 1 GHz runs from 17.1 dB down to 0.2 dB over the V_CTL range at tt, and in
-low mode from 11.4 dB to -5.6 dB (gain bench, extracted core). Switch modes inside the overlap. The
+In high mode the gain at 1 GHz runs from GAIN_HH dB down to GAIN_HL dB over the V_CTL range at tt, and in
+low mode from GAIN_LH dB to GAIN_LL dB (gain bench, extracted core). Switch modes inside the overlap. The
 offset changes by less than 0.1 mV at a change of mode, because the low-mode branches are AC-coupled
-(offset bench, offset_mode_step). A step from maximum to minimum V_CTL settles within about 100 ns,
-and a step back up takes 200 to 270 ns, because only the 20 uA of the V_CTL diode pulls the cascode
-gate line down.
+(offset bench, offset_mode_step). A full V_CTL step either way settles within STEP_NS ns at every corner,
+and the quad current stays above QUAD_MIN of its DC value while it does (vstep bench). ctl is a gate
+input, so a 10 kOhm driver moves the gain by at most DRIVER_DB dB (gain bench, ctl_driver).
 
 ## Files
 

@@ -415,8 +415,8 @@ up and needs no more current.
 
 ## Start-up with ctl open
 
-An open ctl pin starts near the supply's ground side, since only the 2 MOhm pull-up charges it after the
-ramp. V_SD of M1 falls below its lowest setting 0.94 to 1.40 us after the supply reaches 90%
+An open ctl pin lags the supply ramp, since only the 2 MOhm pull-up charges its gate capacitance, so
+V_CTL starts near 1 V and falls with a time constant of about 250 ns. V_SD of M1 falls below its lowest setting 0.94 to 1.40 us after the supply reaches 90%
 (startup_open bench, five corners), and the mixer then sits below its lowest gain with V_CTL near zero.
 
 ## LO swing that followed the resistor corner
@@ -456,3 +456,54 @@ estimate of 0.1 pF for each 30 um unit on the C_lo branches of the IF load put 2
 six 25.6 um coupling units, about 0.02 fF/um2, five times less. The wire loads of the IF load, the CMFB
 and the LO buffer now use that figure (0.2 pF under each C_lo), and the gain at tt is 16.0 dB (gain
 bench, extracted core).
+
+## Crossings of revision B
+
+`make crossings` was run once on revision B, with the OTA and the quad extracted and every other block
+from its schematic, at ff at 85 C and 1.98 V (ff_hot_high, the sign-off corner ff_hot of revision A),
+ss at -40 C and 1.62 V with low passives (ss_cold_passive_low), ff at 85 C and 1.98 V with high
+passives (ff_hot_passive_high) and ss at 85 C and 1.98 V (ss_hot_high). ff at 85 C and 1.62 V with low
+passives is now the sign-off corner ff_hot_low. Every row was met at the four crossings.
+
+| figure | limit | worst at the crossings | where |
+|---|---|---|---|
+| conversion gain at 1 GHz | at least 12 dB | 15.2 dB | ff_hot_high |
+| lowest gain from 0.2 to 2 GHz | at least 12 dB | 15.0 dB | ss_hot_high |
+| span | at least 14 dB | 22.5 dB | ss_cold_passive_low |
+| overlap | at least 1 dB | 10.2 dB | ss_cold_passive_low |
+| flatness | at most 3 dB | 1.03 dB | ss_hot_high |
+| IIP3 at maximum gain | at least -2 dBm | +1.76 dBm (IM3 slope 3.02, a cubic pair at every crossing) | ss_cold_passive_low |
+| CMFB phase margin | at least 50 deg | 89 deg | ss_cold_passive_low |
+| V_CTL amplifier phase margin | at least 50 deg | 89 deg | ff_hot_high |
+| LO tail loop phase margin | at least 50 deg | 77 deg | (all nine corners) |
+| start-up | at most 2000 ns | 1006 ns | ff_hot_passive_high |
+| triode margin at maximum V_CTL | 10 to 60 mV | 32 to 56 mV | ss_cold_passive_low, ff_hot_high |
+| V_SD against V_CTL below the clamp | at most 10 mV | 5.2 mV | ss_cold_passive_low |
+| gain change with a 10 kOhm ctl driver | at most 0.1 dB | 0.063 dB | ss_cold_passive_low |
+| full V_CTL step: settling, lowest quad current | at most 150 ns, at least 0.5 | 108 ns, 0.92 | ff_hot_passive_high, ff_hot_high |
+| quad gate swing against tt | 0.9 to 1.1 | 0.966 to 1.057 | ff_hot_high, ss_hot_high |
+| slowest quad gate edge at 2.11 GHz | at most 118 ps | 89 ps | ss_hot_high |
+| OTA current ratio | at least 3 | 3.32 | ss_cold_passive_low |
+| IF common-mode ripple (stretch) | at most 70 mV | 69.5 mV | ff_hot_passive_high |
+
+The largest IF common-mode excursion after a V_CTL step was 75 mV at ff_hot_high (vstep bench, a
+printed figure with no limit).
+
+## iref at 10% low and high
+
+iref is exact at every corner, but the gate bias, the quad current, the LO tail and the V_CTL
+amplifier all scale with it. `make iref` ran the gain and technique benches at the five sign-off
+corners with 45 uA and 55 uA into iref (extracted core). Every row of those benches was met.
+
+| figure | limit | 45 uA, worst | 55 uA, worst |
+|---|---|---|---|
+| gain at 1 GHz | at least 12 dB | 13.85 dB (ff_hot_low) | 14.38 dB (ff_hot_low) |
+| span | at least 14 dB | 21.1 dB (ss_cold) | 21.5 dB (ss_cold) |
+| overlap | at least 1 dB | 11.1 dB (ss_cold) | 11.6 dB (ss_cold) |
+| triode margin at maximum V_CTL | 10 to 60 mV | 12 to 54 mV | 15 to 58 mV |
+| OTA current ratio | at least 3 | 3.23 (ss_cold) | 3.37 (ss_cold) |
+| quad current change | at most 15% | 4.6% (ff_cold) | 3.9% (ff_hot_low) |
+| IF common-mode change | at most 10 mV | 0.74 mV (ff_cold) | 1.30 mV (ss_hot) |
+
+The OTA current at maximum V_CTL moves from 13.1 to 15.1 mA at tt between the two, because the
+input-pair overdrive follows the gate-bias diode current.
