@@ -9,7 +9,8 @@ from . import tables as generator
 from .runs import RunError, gain_runs, model_dut, read_parameters
 from .surface import model_workspace
 
-REQUESTS_DB = {"hi": (16, 12, 8, 4), "lo": (10, 4, -2)}
+# requests below the top row of each table, in dB
+BELOW_TOP_DB = {"hi": (0, 4, 8, 12), "lo": (0, 6, 12)}
 BANDS = tuple(range(0, generator.BAND_MAX + 1, 2))
 F_HOLD_BAND = 16
 
@@ -21,9 +22,9 @@ def band_hz(band):
 def cases_of(tables):
     """(request in dB, mode, band, V_CTL held at the 1 GHz code, V_CTL of the band's code) for each point."""
     points = []
-    for mode, requests in REQUESTS_DB.items():
+    for mode, offsets in BELOW_TOP_DB.items():
         index = generator.MODES.index(mode)
-        for request in requests:
+        for request in (tables.top(index) - offset for offset in offsets):
             steps = request * generator.STEPS_PER_DB
             if not tables.row0[index] * generator.STEPS_PER_DB <= steps <= tables.top(index) * generator.STEPS_PER_DB:
                 raise generator.TableError(f"{request} dB is outside the {mode} table")

@@ -294,7 +294,7 @@ resistor-string converter of up to 10 kOhm can drive it.
 | req_valid | input | 1 | a request is taken at a rising clock edge while busy is low |
 | gain_req | input | 9, signed | requested gain in 1/8 dB (96 asks for 12 dB) |
 | band | input | 6 | RF band code, (f_RF - 200 MHz) / 50 MHz |
-| ctl_code | output | 9 | V_CTL code, V_CTL = V_CTL,min + code (V_CTL,max - V_CTL,min) / 511 |
+| ctl_code | output | 11 | V_CTL code, V_CTL = V_CTL,min + code (V_CTL,max - V_CTL,min) / 2047 |
 | hi | output | 1 | mode, to the hi pin |
 | busy | output | 1 | high while a request is interpolated |
 
