@@ -315,3 +315,22 @@ specification are printed as stretch rows of the same configuration.
      - Serious
      - See A5.
      - vstep bench at every corner.
+
+The review of revision A also left notes that are not faults. Each was acted on as follows.
+
+- The noise estimate now divides the held output noise by a conversion gain measured in the same
+  noise bench with the LO running, so the commutation loss is in ``nf_dsb``.
+- The MIM bottom plates are in the wire loads of the schematic cells (IF load, CMFB, LO buffer), at
+  the 0.02 fF/um2 that Magic extracts under the OTA's MIM units rather than the note's 0.1 pF a unit
+  (design notes, MIM bottom plates).
+- ``make iref`` runs the gain and technique benches with iref 10% low and high at the five sign-off
+  corners; the results are in the design notes.
+- ``layout/merge_fingers.py`` keeps every MIM unit as its own instance and refuses ``m=``, and the OTA
+  schematic writes its units as separate instances (``tests/test_merge_fingers.py``).
+- The quad_conv and lofold benches still feed ideal currents and hold the IF; the whole-mixer rows see
+  the loss between the quad's input resistance and the sinks' conductance, and no block row of that
+  kind was added.
+- The reset test drives X on every input during reset and checks every output against its reset value
+  at every clock edge until the first request (``logic_reset``).
+- The model bench prints which of its seven 1 GHz comparison points are fit points (the two V_CTL
+  extremes), and the stretch row ``model_inner`` holds the error at the inner points alone.
