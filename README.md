@@ -34,56 +34,69 @@ blocks are hand-written schematics with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` of revision 8c385c2 in a
-clean clone (SIGNOFF PASS). In every run the OTA and the quad are their extraction (`build/reduced/`, Magic's
-netlist with its parallel fingers merged) and every other block is its schematic. signoff labels
-such a mixed run "on the schematic" in its table, and its notes name the blocks that were simulated
-from the schematic. The worst case is taken over the five corners of the limits (tt; ss at 1.62 V,
-85 C and -40 C; ff at 1.98 V, 85 C and -40 C), and the offsets over 30 fixed-seed mismatch samples at
-tt, ss_hot and ss_cold.
+The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` of revision d839201 in a
+clean clone. Every row was met there. The run's verdict was FAIL for one reason only: signoff took the
+IF common-mode change of 0.16 mV at tt (row cm_shift, at most 10 mV) for a figure that lacks its unit's
+prefix, and the next revision declares that figure as printed in mV. In every run the OTA and the quad
+are their extraction (`build/reduced/`, Magic's netlist with its parallel fingers merged) and every
+other block is its schematic. signoff labels such a mixed run "on the schematic" in its table, and its
+notes name the blocks that were simulated from the schematic. The worst case is taken over the five
+corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; ff at 1.62 V and 85 C with low passives
+(ff_hot_low); ff at 1.98 V and -40 C), and the offsets over 30 fixed-seed mismatch samples at tt,
+ss_hot and ss_cold.
 
 | figure | limit | tt | worst | view, bench |
 |---|---|---|---|---|
-| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 17.1 dB | 12.6 dB (ff_hot) | extracted core, mix, gain |
-| lowest gain from 0.2 to 2 GHz, high mode, maximum V_CTL | at least 12 dB | 16.6 dB | 12.6 dB (ff_hot) | extracted core, flat |
-| gain span, highest to lowest setting | at least 14 dB | 22.7 dB | 19.9 dB (ff_hot) | extracted core, gain |
-| overlap between the modes | at least 1 dB | 11.2 dB | 7.7 dB (ff_hot) | extracted core, gain |
-| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.71 dB | 1.40 dB (ss_hot) | extracted core, flat |
-| IIP3 at maximum gain, per tone | at least -2 dBm | +1.4 dBm | -1.45 dBm (ss_cold) | extracted core, iip3 |
-| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 21.0 mV | 22.7 mV (ss_cold) | extracted core, offset |
-| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 20.4 mV | 22.2 mV (ss_cold) | extracted core, offset |
-| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.65 mV | 0.65 mV (tt) | extracted core, offset |
-| drift of an offset reading over its last window, every sample | at most 0.1 mV | 0.019 mV | 0.025 mV (ss_hot) | extracted core, offset |
-| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 98 deg | 92 deg (ff_hot) | extracted core, cmfb |
-| follower loop phase margins, both V_CTL extremes | at least 50 deg | 86 deg | 84 deg (ss_cold) | extracted core, follower |
-| total power from 1.8 V, bias reference included | at most 52 mW | 44.8 mW | | extracted core, power |
-| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 76 ps | 82 ps (ss_hot) | extracted core, flat |
-| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 926 ns | 1319 ns (ss_cold) | extracted core, startup |
-| DSB noise figure, an estimate from .noise with the LO held (stretch) | at most 14 dB | 9.5 dB | 12.9 dB (ff_hot) | extracted core, noise |
-| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.9 dBm | +6.7 dBm (ss_cold) | extracted core, iip3 |
-| model against the transistors, gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.44 dB | 0.65 dB (ss_hot) | model and extracted core, model |
-| model against the transistors, 0.2 to 2 GHz at both V_CTL extremes | at most 1 dB | 0.46 dB | 0.67 dB (ss_cold) | model and extracted core, model |
-| six table codes on the transistors, against the request | at most 1.22 dB | 0.42 dB | | extracted core, model |
-| failed checks of the controller's bench around the model (103 requests) | 0 | 0 | | model, logic |
+| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 14.1 dB (ff_hot_low) | extracted core, mix, gain |
+| lowest gain from 0.2 to 2 GHz, high mode, maximum V_CTL | at least 12 dB | 15.4 dB | 13.9 dB (ff_hot_low) | extracted core, flat |
+| gain span, highest to lowest setting | at least 14 dB | 23.2 dB | 21.3 dB (ss_cold) | extracted core, gain |
+| overlap between the modes | at least 1 dB | 12.2 dB | 11.3 dB (ss_cold) | extracted core, gain |
+| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.84 dB | 1.47 dB (ss_hot) | extracted core, flat |
+| IIP3 at maximum gain, per tone | at least -2 dBm | +2.3 dBm | +1.0 dBm (ss_cold) | extracted core, iip3 |
+| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 24.4 mV | 26.9 mV (ss_cold) | extracted core, offset |
+| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 23.8 mV | 26.4 mV (ss_cold) | extracted core, offset |
+| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.90 mV | 0.90 mV (tt) | extracted core, offset |
+| drift of an offset reading over its last window, every sample | at most 0.1 mV | 0.022 mV | 0.043 mV (ss_hot) | extracted core, offset |
+| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 96 deg | 89 deg (ff_hot_low) | extracted core, cmfb |
+| follower loop phase margins, both V_CTL extremes | at least 50 deg | 83 deg | 83 deg (ss_cold) | extracted core, follower |
+| V_CTL amplifier loop phase margin, both V_CTL extremes | at least 50 deg | 91 deg | 90 deg (ff_hot_low) | extracted core, vamp |
+| LO tail reference loop phase margin | at least 50 deg | 78 deg | 77 deg (ff_cold) | schematic, lotail |
+| triode margin of the input device at maximum V_CTL | 10 to 60 mV | 30 mV | 14 mV (ff_cold), 56 mV (ff_hot_low) | extracted core, technique |
+| V_SD of the input device against V_CTL below the clamp | at most 10 mV | 3.1 mV | 4.7 mV (ss_cold) | extracted core, technique |
+| gain change with ctl driven through 10 kOhm | at most 0.1 dB | 0.051 dB | 0.056 dB (ff_hot_low) | extracted core, gain |
+| full V_CTL step either way: settling | at most 150 ns | 79 ns | 111 ns (ss_hot) | extracted core, vstep |
+| full V_CTL step either way: lowest quad current over DC | at least 0.5 | 0.97 | 0.93 (ff_cold) | extracted core, vstep |
+| quad gate swing against its tt value | 0.9 to 1.1 | 1.01 | 0.955 (ff_hot_low), 1.053 (ss_hot) | extracted core, flat |
+| total power from 1.8 V, bias reference included | at most 52 mW | 43.0 mW | | extracted core, power |
+| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 82 ps | 89 ps (ss_hot) | extracted core, flat |
+| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 719 ns | 823 ns (ss_hot) | extracted core, startup |
+| start-up with ctl open, until V_SD is below its lowest setting | at most 2000 ns | 1181 ns | 1400 ns (ss_hot) | extracted core, startup_open |
+| DSB noise figure, an estimate from .noise with the LO held and a measured conversion (stretch) | at most 14 dB | 10.7 dB | 11.5 dB (ss_hot) | extracted core, noise |
+| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.9 dBm | +6.8 dBm (ss_cold) | extracted core, iip3 |
+| model against the transistors, gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.27 dB | 0.66 dB (ff_hot_low) | model and extracted core, model |
+| model against the transistors, 0.2 to 2 GHz at both V_CTL extremes | at most 1 dB | 0.47 dB | 0.47 dB (tt) | model and extracted core, model |
+| model IIP3 against the transistors' at maximum gain | at most 1 dB | 0.001 dB | 0.002 dB (ss_cold) | model and extracted core, model |
+| six table codes on the transistors, against the request | at most 1.22 dB | 0.32 dB | | extracted core, model |
+| failed checks of the controller's bench around the model | 0 | 0 | | model, logic |
 | controller outputs unknown after reset | 0 | 0 | | Icarus, logic_reset |
-| controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.91 ns, 0.116 ns | | routed, flow |
+| controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 3.46 ns, 0.239 ns | | routed, flow |
 | controller routing and antenna violations | 0 | 0 | | routed, flow |
-| OTA current, maximum over minimum V_CTL | at least 3 | 3.46 | | extracted core, technique |
-| quad current change over the V_CTL range | at most 15% | 3.3% | | extracted core, technique |
-| IF common-mode change over the V_CTL range | at most 10 mV | 0.75 mV | | extracted core, technique |
+| OTA current, maximum over minimum V_CTL | at least 3 | 3.74 | | extracted core, technique |
+| quad current change over the V_CTL range | at most 15% | 0.68% | | extracted core, technique |
+| IF common-mode change over the V_CTL range | at most 10 mV | 0.16 mV | | extracted core, technique |
 
-At ff_hot and ff_cold the IM3 rises 4.2 to 4.4 dB per dB, because the third-order terms of the triode
-input and the cascode cancel, so no pair of input levels is cubic there. The IIP3 printed for those
-corners (-0.47 dBm at ff_hot, +0.54 dBm at ff_cold) is the lowest extrapolation over the levels, a
-lower bound of the intercept.
+At ff_hot_low the IM3 of the iip3 bench rises 4.1 dB per dB between its levels, because the
+third-order terms of the triode input and the cascode nearly cancel there, so no pair of levels is
+cubic. The IIP3 printed for that corner (+1.85 dBm) is the lowest level-by-level extrapolation, a lower
+bound of the intercept. At the other four corners the fit found a cubic pair.
 
-The drawn core is judged alone by `signoff run signoff/wanvgm_core.toml`, with zero DRC errors and an
-LVS match for both cells.
+The drawn core is judged alone by `signoff run signoff/wanvgm_core.toml` (revision d839201 in a clean
+clone, SIGNOFF PASS), with zero DRC errors and an LVS match for both cells.
 
 | cell | area | wiring capacitance | row | worst (tt, ss_hot, ff_cold) |
 |---|---|---|---|---|
-| ota | 32489 um2 (266 x 115 um, the four 8 pF capacitors take most of it) | 3707 fF | ota_gm, at least 15 mS | 25.8 mS (ss_hot) |
-| quad | 327 um2 (18.2 x 18.0 um) | 71 fF | quad_conv, at least 0.75 of 2/pi | 0.993 (ss_hot) |
+| ota | 32489 um2 (266 x 115 um, the four 8 pF capacitors take most of it) | 3707 fF | ota_gm, at least 15 mS | 28.2 mS (ss_hot) |
+| quad | 327 um2 (18.2 x 18.0 um) | 71 fF | quad_conv, at least 0.75 of 2/pi | 0.989 (ss_hot) |
 
 ![OTA layout](doc/layout_ota.png)
 
@@ -193,12 +206,12 @@ n U_T. The range is kept once, in `benches/stimulus.spice`, with the other stimu
 
 ## Using the gain control
 
-In high mode the gain at 1 GHz runs from GAIN_HH dB down to GAIN_HL dB over the V_CTL range at tt, and in
-low mode from GAIN_LH dB to GAIN_LL dB (gain bench, extracted core). Switch modes inside the overlap. The
+In high mode the gain at 1 GHz runs from 16.0 dB down to -1.7 dB over the V_CTL range at tt, and in
+low mode from 10.6 dB to -7.1 dB (gain bench, extracted core). Switch modes inside the overlap. The
 offset changes by less than 0.1 mV at a change of mode, because the low-mode branches are AC-coupled
-(offset bench, offset_mode_step). A full V_CTL step either way settles within STEP_NS ns at every corner,
-and the quad current stays above QUAD_MIN of its DC value while it does (vstep bench). ctl is a gate
-input, so a 10 kOhm driver moves the gain by at most DRIVER_DB dB (gain bench, ctl_driver).
+(offset bench, offset_mode_step). A full V_CTL step either way settles within 111 ns at every corner,
+and the quad current stays above 0.93 of its DC value while it does (vstep bench). ctl is a gate
+input, so a 10 kOhm driver moves the gain by at most 0.056 dB (gain bench, ctl_driver).
 
 ## Files
 
