@@ -17,16 +17,16 @@ def period_grid(stop):
 
 def test_settling_time_of_an_exponential():
     print("reading the settling of an exponential with a 20 ns time constant")
-    ends = period_grid(400e-9)
+    ends = period_grid(700e-9)
     values = np.where(ends > 100e-9, 1 - np.exp(-(ends - 100e-9) / 20e-9), 0.0)
-    settle, final = settled_after(ends, values, 100e-9, 400e-9, 0.02)
+    settle, final = settled_after(ends, values, 100e-9, 700e-9, 0.02)
     # 2% of a unit step is reached after 20 ns * ln(50), within one period of the grid
     assert settle == pytest.approx(20e-9 * math.log(50), abs=PERIOD)
     assert final == pytest.approx(1, abs=1e-4)
 
     # a slower step takes proportionally longer
     slow = np.where(ends > 100e-9, 1 - np.exp(-(ends - 100e-9) / 40e-9), 0.0)
-    assert settled_after(ends, slow, 100e-9, 400e-9, 0.02)[0] == pytest.approx(40e-9 * math.log(50), abs=PERIOD)
+    assert settled_after(ends, slow, 100e-9, 700e-9, 0.02)[0] == pytest.approx(40e-9 * math.log(50), abs=PERIOD)
 
 
 def test_settling_that_still_moves_or_has_no_tail_fails():
