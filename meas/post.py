@@ -375,13 +375,21 @@ def vstep(run):
 
 
 def cmfb(run):
+    """Common-mode loop margins: the quad balanced by the LO buffer, and held each way by the bench.
+
+    The row's margin comes from the balanced cases, where the LO buffer's own output network loads the
+    quad gates. The held cases hold the gates through an assumed source resistance and are printed.
+    """
     margins, gains = loop_cases(run, "cmfb", "v(vlg_drive)", "i(vprobe)")
-    if len(margins) != 12:
-        raise MeasureError(f"found {len(margins)} loop cases, not 12 (two modes, two V_CTL extremes, three LO states)")
-    figures = {"pm_deg": worst(margins)[1], "loop_gain_db": worst(gains)[1]}
-    figures["pm_balanced_deg"] = worst({case: value for case, value in margins.items() if case.endswith("_0")})[1]
-    figures["pm_held_deg"] = worst({case: value for case, value in margins.items() if not case.endswith("_0")})[1]
-    figures["pm_low_mode_deg"] = worst({case: value for case, value in margins.items() if case.startswith("0_")})[1]
+    balanced = {case: value for case, value in margins.items() if case.endswith("_lobuf")}
+    held = {case: value for case, value in margins.items() if not case.endswith("_lobuf")}
+    if len(balanced) != 4 or len(held) != 8:
+        raise MeasureError(f"found {len(balanced)} balanced and {len(held)} held loop cases, not 4 and 8 "
+                           "(two modes and two V_CTL extremes, balanced by the LO buffer and held each way)")
+    figures = {"pm_deg": worst(balanced)[1], "loop_gain_db": worst(gains)[1]}
+    figures["pm_balanced_deg"] = figures["pm_deg"]
+    figures["pm_held_deg"] = worst(held)[1]
+    figures["pm_low_mode_deg"] = worst({case: value for case, value in balanced.items() if case.startswith("0_")})[1]
     return figures
 
 

@@ -100,3 +100,72 @@ def test_follower_missing_case_fails(tmp_path):
     write_tian(tmp_path / "follower_br_0.32_v.txt", tmp_path / "follower_br_0.32_i.txt", "v(vbr_drive)", "i(vbrprobe)", loop, frequency)
     with pytest.raises(MeasureError):
         post.follower(tmp_path)
+
+
+def two_pole(frequency, gain, second):
+    return one_pole(frequency, gain, 1e5) / (1 + 1j * frequency / second)
+
+
+def write_cmfb(folder, balanced, held):
+    """Twelve loop cases: balanced[(mode, control)] and held[(mode, control, swing)] loop gains."""
+    frequency = np.logspace(3, 10, 141)
+    cases = {f"{mode}_{control}_lobuf": loop for (mode, control), loop in balanced.items()}
+    cases |= {f"{mode}_{control}_{swing}": loop for (mode, control, swing), loop in held.items()}
+    for case, loop in cases.items():
+        write_tian(folder / f"cmfb_{case}_v.txt", folder / f"cmfb_{case}_i.txt", "v(vlg_drive)", "i(vprobe)",
+                   loop(frequency), frequency)
+
+
+def cmfb_cases(weak_balanced, weak_held):
+    """Balanced and held cases that are all one-pole loops but for one weak case of each kind."""
+    def single(frequency):
+        return one_pole(frequency, 1000.0, 1e4)
+    balanced = {(mode, control): single for mode in (1, 0) for control in ("0.42", "0.04")}
+    held = {(mode, control, swing): single for mode in (1, 0) for control in ("0.42", "0.04") for swing in ("0.2", "-0.2")}
+    balanced[weak_balanced[0]] = weak_balanced[1]
+    held[weak_held[0]] = weak_held[1]
+    return balanced, held
+
+
+def test_cmfb_row_reads_the_balanced_cases(tmp_path):
+    # a weak balanced case sets the row; a weaker held case is printed apart
+    print("cmfb: weak balanced case in low mode, weaker held case")
+    balanced, held = cmfb_cases(((0, "0.04"), lambda f: two_pole(f, 300.0, 20e6)),
+                                ((1, "0.42", "0.2"), lambda f: two_pole(f, 300.0, 5e6)))
+    write_cmfb(tmp_path, balanced, held)
+    figures = post.cmfb(tmp_path)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_balanced_deg"])
+    assert 25 < figures["pm_deg"] < 60
+    assert figures["pm_held_deg"] < figures["pm_deg"] - 5
+    assert figures["pm_low_mode_deg"] == pytest.approx(figures["pm_deg"])
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(300), abs=0.1)
+
+
+def test_cmfb_picks_the_worst_in_both_orders(tmp_path):
+    # the weak case moves from the held set to the balanced set and back
+    print("cmfb: the weak loop in each set in turn")
+    weak = lambda f: two_pole(f, 300.0, 5e6)
+    fair = lambda f: two_pole(f, 300.0, 40e6)
+    write_cmfb(tmp_path, *cmfb_cases(((1, "0.42"), weak), ((0, "0.04", "-0.2"), fair)))
+    first = post.cmfb(tmp_path)
+    write_cmfb(tmp_path, *cmfb_cases(((1, "0.42"), fair), ((0, "0.04", "-0.2"), weak)))
+    second = post.cmfb(tmp_path)
+    assert first["pm_deg"] < second["pm_deg"] - 5
+    assert second["pm_held_deg"] < first["pm_held_deg"] - 5
+    assert first["pm_deg"] == pytest.approx(second["pm_held_deg"], abs=0.01)
+    assert first["pm_low_mode_deg"] > first["pm_deg"] + 5
+
+
+def test_cmfb_missing_or_reversed_case_fails(tmp_path):
+    print("cmfb: eleven cases, then a garbled one")
+    balanced, held = cmfb_cases(((1, "0.42"), lambda f: one_pole(f, 1000.0, 1e4)),
+                                ((1, "0.42", "0.2"), lambda f: one_pole(f, 1000.0, 1e4)))
+    write_cmfb(tmp_path, balanced, held)
+    (tmp_path / "cmfb_0_0.04_lobuf_v.txt").unlink()
+    (tmp_path / "cmfb_0_0.04_lobuf_i.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.cmfb(tmp_path)
+    write_cmfb(tmp_path, balanced, held)
+    (tmp_path / "cmfb_1_0.42_0.2_i.txt").write_text("frequency v(vlg_drive)\n1e3 garbled\n")
+    with pytest.raises(MeasureError):
+        post.cmfb(tmp_path)
