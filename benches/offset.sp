@@ -22,7 +22,8 @@ vhi hi 0 pwl(0 {vdd} {end_back} {vdd} {end_back+t_edge} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p $&end_low
+* 10 ps steps read every offset within 0.01 mV of 5 ps steps at half the processor time
+tran 10p $&end_low
 wrdata offset.txt v(ifp) v(ifn)
 
 * write the segment ends for the readings
