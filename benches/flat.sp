@@ -24,7 +24,7 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lp) v(xdut.ln) v(xdut.xlobuf.tail) @m.xt
 foreach rf 0.2e9 0.3e9 0.5e9 0.7e9 1.0e9 1.4e9 1.7e9 1.85e9 2.0e9
   alterparam f_rf=$rf
   reset
-  tran 5p 60n
+  tran 10p 60n
   let tail_vdsat = @m.xtailprobe.msky130_fd_pr__nfet_01v8[vdsat]
   wrdata flat_{$rf}.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lp) v(xdut.ln) v(xdut.xlobuf.tail) tail_vdsat
   echo "f_rf $&f_rf" > flat_{$rf}.stim

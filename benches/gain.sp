@@ -16,21 +16,21 @@ echo "f_lo $&f_lo" >> gain.stim
 echo "f_if $&f_if" >> gain.stim
 
 * high mode at both V_CTL extremes
-tran 5p 60n
+tran 10p 60n
 wrdata gain_hh.txt v(ifp) v(ifn) v(rfp) v(rfn)
 destroy all
 alter vctl dc = $&vctl_min
-tran 5p 60n
+tran 10p 60n
 wrdata gain_hl.txt v(ifp) v(ifn) v(rfp) v(rfn)
 destroy all
 
 * low mode at both V_CTL extremes
 alter vhi dc = 0
-tran 5p 60n
+tran 10p 60n
 wrdata gain_ll.txt v(ifp) v(ifn) v(rfp) v(rfn)
 destroy all
 alter vctl dc = $&vctl_max
-tran 5p 60n
+tran 10p 60n
 wrdata gain_lh.txt v(ifp) v(ifn) v(rfp) v(rfn)
 destroy all
 
@@ -38,7 +38,7 @@ destroy all
 alter vhi dc = $&supply
 alter vctl dc = $&vctl_min
 alter rctl = 10k
-tran 5p 60n
+tran 10p 60n
 wrdata gain_hl_driver.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end
