@@ -2,6 +2,12 @@
 .include held.spice
 vprobe vlg_drive vlg_load dc 0
 
+* hold the quad gates at vlob +- lo_hold
+* This puts the folding nodes within about 10 mV of their average with the LO running at 1.11 GHz,
+* where the cascode's DIBL sets V_SD of M1 as in the mixer. A hold of 0.2 V put them 14 to 32 mV low.
+.param lo_hold=0.235
+.csparam lo_hold={lo_hold}
+
 * probe finger of the input device
 * One 4.5 um finger of M1, outside every cell, with its gate, drain, source and body held at g1, s1 and
 * the OTA supply of the core's M1. It carries one finger's share of the M1 current at the same bias,
@@ -23,8 +29,8 @@ set num_threads=1
 op
 set vbase = $&v(vlob)
 destroy all
-let up = $vbase + 0.2
-let down = $vbase - 0.2
+let up = $vbase + lo_hold
+let down = $vbase - lo_hold
 alter vlp dc = $&up
 alter vln dc = $&down
 alter @vrf[acmag] = 1
@@ -81,6 +87,16 @@ let vsd = v(vdd) - v(xcore.xota.s1)
 set vsd_track = "$&vsd"
 destroy all
 
+* read V_SD 60 mV below this corner's clamp
+* The clamp is V_SD at maximum V_CTL, read above. Near the clamp the amplifier's pair shares its
+* current between ctl and the clamp, so V_SD falls below both.
+let vctl_clamp = $vsd_max - 0.06
+alter vctl dc = $&vctl_clamp
+op
+let vsd = v(vdd) - v(xcore.xota.s1)
+set vsd_clamp = "$&vsd"
+destroy all
+
 * figures
 let track_low = abs($vsd_min - vctl_min)
 let track_mid = abs($vsd_track - vctl_track)
@@ -88,6 +104,7 @@ let track = 1000 * max(track_low, track_mid)
 let ota_ratio = $ota_max / $ota_min
 let quad_shift = 100 * abs($quad_max / $quad_min - 1)
 let cm_shift = 1000 * abs($cm_max - $cm_min)
+let track_clamp = 1000 * abs($vsd_clamp - ($vsd_max - 0.06))
 echo "ota_max_ma = $ota_max"
 echo "ota_min_ma = $ota_min"
 echo "ota_ratio = $&ota_ratio"
@@ -101,6 +118,8 @@ echo "vsd_max_v = $vsd_max"
 echo "vsd_min_v = $vsd_min"
 echo "vsd_track_v = $vsd_track"
 echo "vsd_track_mv = $&track"
+echo "vsd_clamp60_v = $vsd_clamp"
+echo "vsd_track_clamp60_mv = $&track_clamp"
 echo "triode_margin_v = $margin_max"
 echo "gm1_max_ms = $gm1_max"
 echo "gm1_min_ms = $gm1_min"

@@ -17,6 +17,11 @@ xm14 d14 hi ys vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd
 * R_lo about 390 Ohm, a 6.2 dB step at tt together with the switch
 xr13 d13 m13 vss sky130_fd_pr__res_high_po w=5.73 l=4.6
 xr14 d14 m14 vss sky130_fd_pr__res_high_po w=5.73 l=4.6
+* keep-alive resistors, about 100k
+* They hold the switch drains at vdd in high mode, so C_lo stays charged and a change of mode starts
+* from the state that an operating point gives. In low mode they sit across the switches.
+xr16 vdd d13 vss sky130_fd_pr__res_high_po w=0.69 l=208
+xr17 vdd d14 vss sky130_fd_pr__res_high_po w=0.69 l=208
 * C_lo 20 pF blocks DC and is 72 Ohm at 110 MHz
 xc13 ifp m13 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xc14 ifn m14 sky130_fd_pr__cap_mim_m3_1 w=100 l=100

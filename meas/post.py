@@ -536,8 +536,97 @@ def lofold(run):
     return {"conv_db": db(abs(phasor) / stim["a_inj"] * math.pi / 2)}
 
 
+
+MODE_BAND_DB = 0.5
+MODE_STEP_DB = 3.0
+AMPLITUDE_PERIODS = 2
+STARTUP_TAIL = 200e-9
+STARTUP_TAIL_SPREAD_DB = 0.1
+STARTUP_DRIFT_DB_PER_US = 0.1
+
+
+def amplitude_track(time, value, frequency, start, stop, periods=AMPLITUDE_PERIODS):
+    """IF amplitude read one period at a time: (window ends, peak amplitudes).
+
+    Each reading is a Hann window of periods whole periods that ends on a period boundary after start,
+    so a reading carries the state of the whole window and is stamped with its end.
+    """
+    first = start + periods / frequency
+    ends = np.arange(first, stop + 1e-15, 1 / frequency)
+    if ends.size < 2:
+        raise MeasureError(f"fewer than two readings of {periods} periods at {frequency:.6g} Hz fit between "
+                           f"{start:.6g} and {stop:.6g} s")
+    amplitude = np.array([abs(tone(time, value, frequency, end, periods, IF_POINTS_PER_PERIOD)) for end in ends])
+    return ends, amplitude
+
+
+def decibels(amplitude):
+    if not np.all(amplitude > 0):
+        raise MeasureError("an IF amplitude of zero has no decibel value")
+    return 20 * np.log10(amplitude)
+
+
+def startup_low(run):
+    """Power-up in low mode: time from the supply reaching 90% until the IF amplitude stays within 0.5 dB."""
+    wave, stim = read_table(run / "startup_low.txt"), stimulus(run / "startup_low.stim")
+    time = wave["time"]
+    reached = np.nonzero(wave["v(vdd)"] >= 0.9 * stim["vdd"])[0]
+    if not reached.size:
+        raise MeasureError("the supply never reaches 90%")
+    start = time[reached[0]]
+    ends, amplitude = amplitude_track(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], start, time[-1])
+    level = decibels(amplitude)
+
+    # take the final level from the last 200 ns, which must already hold still
+    tail = ends > ends[-1] - STARTUP_TAIL
+    if tail.sum() < 5:
+        raise MeasureError("the run is too short to find the settled IF amplitude")
+    # A slow drift stays inside the band around its own tail, so the tail must also hold its slope.
+    final = level[tail].mean()
+    if np.ptp(level[tail]) > STARTUP_TAIL_SPREAD_DB:
+        raise MeasureError(f"the IF amplitude still moves by {np.ptp(level[tail]):.3g} dB in the last 200 ns")
+    drift = 1e-6 * abs(np.polyfit(ends[tail], level[tail], 1)[0])
+    if drift > STARTUP_DRIFT_DB_PER_US:
+        raise MeasureError(f"the IF amplitude still drifts by {drift:.3g} dB/us at the end of the run")
+    outside = np.abs(level - final) > MODE_BAND_DB
+    last = ends[np.nonzero(outside)[0][-1]] if outside.any() else start
+    return {"settle_ns": 1e9 * (last - start), "if_amp_mv": 1e3 * float(10 ** (final / 20))}
+
+
+def mode_settle(run):
+    """Change of mode each way: time until the gain (0.5 dB) and the IF common mode (10 mV) stay settled."""
+    wave, stim = read_table(run / "mode_settle.txt"), stimulus(run / "mode_settle.stim")
+    time, stop = wave["time"], wave["time"][-1]
+    low, high = stim["t_low"], stim["t_high"]
+    if not time[0] < low < high < stop:
+        raise MeasureError(f"the changes of mode at {low:.6g} and {high:.6g} s do not lie inside the run")
+    ends, amplitude = amplitude_track(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], time[0], stop)
+    level = decibels(amplitude)
+    period = 1 / stim["f_lo"]
+    cm_ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, time[0])
+
+    # read the level before the first change from the last 50 ns of high mode
+    _, before = settled_after(ends, level, time[0], low, float("inf"))
+
+    figures, finals = {}, {}
+    for name, begin, end in (("low", low, high), ("high", high, stop)):
+        settle_gain, finals[name] = settled_after(ends, level, begin, end, MODE_BAND_DB)
+        settle_cm, cm_final = settled_after(cm_ends, common, begin, end, SETTLE_BAND_V)
+        segment = (cm_ends > begin) & (cm_ends <= end)
+        figures[f"settle_{name}_ns"] = 1e9 * max(settle_gain, settle_cm)
+        figures[f"cm_peak_{name}_mv"] = 1e3 * float(np.max(np.abs(common[segment] - cm_final)))
+
+    # refuse a run whose mode never changed, since it would settle at once
+    for name, step in (("low", before - finals["low"]), ("high", finals["high"] - finals["low"])):
+        if step < MODE_STEP_DB:
+            raise MeasureError(f"the change to {name} mode moved the gain by {step:.3g} dB, less than {MODE_STEP_DB} dB")
+    figures["settle_ns"] = max(figures["settle_low_ns"], figures["settle_high_ns"])
+    figures["mode_step_db"] = float(finals["high"] - finals["low"])
+    figures["cm_peak_mv"] = max(figures["cm_peak_low_mv"], figures["cm_peak_high_mv"])
+    return figures
+
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open", "startup_low", "mode_settle")}
 
 
 def report(figures):

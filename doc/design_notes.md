@@ -507,3 +507,77 @@ corners with 45 uA and 55 uA into iref (extracted core). Every row of those benc
 
 The OTA current at maximum V_CTL moves from 13.1 to 15.1 mA at tt between the two, because the
 input-pair overdrive follows the gate-bias diode current.
+
+## Low-mode branches without a DC state
+
+In high mode the low-mode switches are off, and the switch drains (d13, d14), R_lo and the inner
+plates of C_lo had no DC path. The state that a change of mode started from was then set by leakage
+on silicon and by the operating point in a simulation. After a power-up in low mode, C_lo charged only
+through the 48 kOhm at ys, and the IF amplitude reached 0.5 dB of its final value 1464 ns after the
+supply reached 90% at ss_cold (startup_low bench run for 4 us, extracted core). In the 2.4 us run of
+that bench the amplitude still drifted by 0.28 dB/us at the end, and the reading refused it.
+
+A res_high_po of about 100 kOhm (xr16, xr17) now ties each switch drain to vdd. It keeps C_lo charged
+in high mode and adds a second charging path in low mode. Its cost in high mode is 0.033 to 0.034 dB
+of gain at 1 GHz, and the low-mode gain does not move (gain bench, extracted core). The CMFB phase
+margin moved by less than 0.1 deg at every corner (cmfb bench).
+
+| corner | hh_db before | hh_db after | startup_low | mode_settle | IF common-mode peak at a change of mode |
+|---|---|---|---|---|---|
+| tt | 16.014 dB | 15.980 dB | 436 ns | 10.9 ns | 46 mV |
+| ss_hot | 15.055 dB | 15.022 dB | 445 ns | 10.9 ns | 42 mV |
+| ss_cold | 16.897 dB | 16.863 dB | 364 ns | 10.9 ns | 31 mV |
+| ff_hot_low | 14.130 dB | 14.098 dB | 264 ns | 10.9 ns | 37 mV |
+| ff_cold | 18.531 dB | 18.497 dB | 400 ns | 10.9 ns | 42 mV |
+
+The power-up in low mode is now set by the start-up of the rest of the mixer, so no faster path was
+added. A change of mode settles within the resolution of its reading each way (one IF period plus
+the two-period window), 10.9 ns from high to low and 6.4 ns from low to high at every corner. The
+common-mode peak is a glitch of about 3 ns from the edge on hi.
+
+## Clamp stack over mismatch
+
+With one top finger over seven, the triode margin of M1 at maximum V_CTL over 30 samples had a sigma
+of 2.8 to 3.7 mV, and the mean less 3 sigma was only 3.9 mV at ff_cold (triode_mc bench, extracted
+core).
+
+| attempt | sigma at ff_cold | mean less 3 sigma at ff_cold | result |
+|---|---|---|---|
+| one top finger over seven | 3.11 mV | 3.9 mV | before |
+| four top fingers over 28, lvt drain holder four times wider | 2.30 mV | 6.3 mV | kept |
+| the same, and the amplifier's folding sources at L = 1 um, W = 140 um | 132 mV | -640 mV | not kept, since the sources gave 80 uA, no more than half the tail, and the amplifier railed |
+| the same, and the folding sources at L = 1 um, W = 220 um | 2.17 mV | 6.7 mV | not kept, since a V_CTL step at ff_hot_low then settled in 117 ns instead of 98 ns (vstep bench) |
+
+The larger stack takes about 0.3 mW more (power bench, 43.3 mW at tt). With the kept stack the margin
+over 30 samples is as follows (triode_mc bench, extracted core).
+
+| corner | mean | sigma | mean less 3 sigma |
+|---|---|---|---|
+| tt | 30.9 mV | 2.59 mV | 23.1 mV |
+| ss_hot | 57.1 mV | 2.72 mV | 48.9 mV |
+| ss_cold | 33.5 mV | 2.72 mV | 25.4 mV |
+| ff_hot_low | 55.8 mV | 2.19 mV | 49.2 mV |
+| ff_cold | 13.2 mV | 2.30 mV | 6.3 mV |
+
+With the kept stack, the stack against M1's V_DSsat, the amplifier (clamp against replica) and the
+replica against M1 each still add 1.2 to 1.8 mV sigma. The bench reads V_DSsat from a probe of M1's full size (128 fingers) at M1's own bias. A probe of one
+finger, as in the technique bench, draws a threshold several mV wide of its own, which would hide this
+spread.
+
+## Folding nodes held below their running-LO voltage
+
+The technique bench held the quad gates at vlob +- 0.2 V. That put the folding nodes at 0.31 to
+0.37 V, 14 to 32 mV below their average with the LO running at 1.11 GHz (0.325 V at ff_hot_low to
+0.401 V at ss_hot, in a whole-mixer run of 80 ns at maximum V_CTL, extracted core). The triode margin
+moves by 3 to 5 mV for each 0.1 V of folding-node voltage, through the cascode's DIBL. The technique
+and triode_mc benches now hold the gates at vlob +- 0.235 V, which lands within about 10 mV of the
+running values at every corner. The nominal margin then reads 14.6 mV at ff_cold and 57.1 mV at
+ff_hot_low (technique bench).
+
+## V_SD near the clamp
+
+The amplifier's input pair selects the smaller of V_CTL and the clamp in weak inversion, so V_SD falls
+below V_CTL as V_CTL nears the clamp. The row vsd_track is read at 0.04 V and 0.1 V only, where it
+holds within 5.2 mV. At 60 mV below each corner's own clamp, V_SD misses V_CTL by 9.2 mV at ss_cold to
+15.9 mV at ff_hot_low (technique bench, stretch row vsd_track_clamp). No circuit change was made for
+this.
