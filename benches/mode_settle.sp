@@ -16,7 +16,8 @@ vhi hi 0 pwl(0 {vdd} {t_low} {vdd} {t_low+t_edge} 0 {t_high} 0 {t_high+t_edge} {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p $&t_end
+* 20 ps steps give the same figures as 10 ps at tt and ss_cold in about 60% of the time
+tran 20p $&t_end
 wrdata mode_settle.txt v(ifp) v(ifn)
 echo "f_if $&f_if" > mode_settle.stim
 echo "f_lo $&f_lo" >> mode_settle.stim

@@ -12,7 +12,8 @@ vhi hi 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 2.4u
+* 20 ps steps give the same figures as 10 ps at tt and ss_cold in half the time
+tran 20p 2.4u
 wrdata startup_low.txt v(vdd) v(ifp) v(ifn)
 echo "f_if $&f_if" > startup_low.stim
 echo "vdd $&supply" >> startup_low.stim

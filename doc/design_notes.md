@@ -520,7 +520,8 @@ that bench the amplitude still drifted by 0.28 dB/us at the end, and the reading
 A res_high_po of about 100 kOhm (xr16, xr17) now ties each switch drain to vdd. It keeps C_lo charged
 in high mode and adds a second charging path in low mode. Its cost in high mode is 0.033 to 0.034 dB
 of gain at 1 GHz, and the low-mode gain does not move (gain bench, extracted core). The CMFB phase
-margin moved by less than 0.1 deg at every corner (cmfb bench).
+margin moved by less than 0.1 deg at every corner (cmfb bench), and the noise estimate at tt stays at
+10.7 dB (noise bench).
 
 | corner | hh_db before | hh_db after | startup_low | mode_settle | IF common-mode peak at a change of mode |
 |---|---|---|---|---|---|
