@@ -536,7 +536,6 @@ def lofold(run):
     return {"conv_db": db(abs(phasor) / stim["a_inj"] * math.pi / 2)}
 
 
-
 MODE_BAND_DB = 0.5
 MODE_STEP_DB = 3.0
 AMPLITUDE_PERIODS = 2
@@ -581,13 +580,15 @@ def startup_low(run):
     tail = ends > ends[-1] - STARTUP_TAIL
     if tail.sum() < 5:
         raise MeasureError("the run is too short to find the settled IF amplitude")
-    # A slow drift stays inside the band around its own tail, so the tail must also hold its slope.
     final = level[tail].mean()
+
+    # A slow drift stays inside the band around its own tail, so the tail must also hold its slope.
     if np.ptp(level[tail]) > STARTUP_TAIL_SPREAD_DB:
         raise MeasureError(f"the IF amplitude still moves by {np.ptp(level[tail]):.3g} dB in the last 200 ns")
     drift = 1e-6 * abs(np.polyfit(ends[tail], level[tail], 1)[0])
     if drift > STARTUP_DRIFT_DB_PER_US:
         raise MeasureError(f"the IF amplitude still drifts by {drift:.3g} dB/us at the end of the run")
+
     outside = np.abs(level - final) > MODE_BAND_DB
     last = ends[np.nonzero(outside)[0][-1]] if outside.any() else start
     return {"settle_ns": 1e9 * (last - start), "if_amp_mv": 1e3 * float(10 ** (final / 20))}
@@ -624,6 +625,7 @@ def mode_settle(run):
     figures["mode_step_db"] = float(finals["high"] - finals["low"])
     figures["cm_peak_mv"] = max(figures["cm_peak_low_mv"], figures["cm_peak_high_mv"])
     return figures
+
 
 BENCHES = {name: function for name, function in globals().items()
            if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open", "startup_low", "mode_settle")}
