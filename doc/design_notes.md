@@ -561,9 +561,9 @@ over 30 samples is as follows (triode_mc bench, extracted core).
 | ff_cold | 13.2 mV | 2.30 mV | 6.3 mV |
 
 With the kept stack, the stack against M1's V_DSsat, the amplifier (clamp against replica) and the
-replica against M1 each still add 1.2 to 1.8 mV sigma. The bench reads V_DSsat from a probe of M1's full size (128 fingers) at M1's own bias. A probe of one
-finger, as in the technique bench, draws a threshold several mV wide of its own, which would hide this
-spread.
+replica against M1 each still add 1.2 to 1.8 mV sigma. The bench reads V_DSsat from a probe of M1's
+full size (128 fingers) at M1's own bias. A probe of one finger, as in the technique bench, draws a
+threshold several mV wide of its own, which would hide this spread.
 
 ## Folding nodes held below their running-LO voltage
 
