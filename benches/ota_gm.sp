@@ -8,8 +8,8 @@
 * folding-node voltage with the LO running
 .param v_fold=0.33
 
-xdut vdd_ota 0 rfp rfn vrfb vcg oxp oxn ota
-xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xdut vdd_ota 0 rfp rfn vrfb vcg oxp oxn vgc ota
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct vgc bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 
 * replica drain held by its follower, as in the mixer, since the V_CTL amplifier reads the replica

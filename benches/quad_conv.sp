@@ -13,7 +13,7 @@ vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
 
-xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct vrfb bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 
 * replica drain held by its follower, as in the mixer, since the V_CTL amplifier reads the replica

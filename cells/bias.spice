@@ -1,6 +1,6 @@
 * Bias and replica
 
-.subckt bias vdd vss iref vcg vrfb vlob vcm vbn vbp vc rr sr ct
+.subckt bias vdd vss iref vcg vrfb vlob vcm vbn vbp vc rr sr ct vgc
 
 * Reference diode, 50 uA at 12.5 uA/um
 xm0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -22,8 +22,9 @@ xmpr vrfb vrfb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 nf=3 ad=2.61 as
 xmnr vrfb vbl vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Replica half-OTA, 1/8 of M1 and M3 with the same fingers
-* The V_CTL amplifier holds sr at vdd - V_CTL, so V_SD of M1 follows V_CTL.
-xmr1 sr vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=10.44 as=11.6 pd=76.6 ps=85.2
+* The V_CTL amplifier holds sr at vdd - V_CTL, so V_SD of M1 follows V_CTL. The gates sit on vgc, the
+* common mode of M1's own gates, so that a supply or ground step moves the replica with M1.
+xmr1 sr vgc vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=16 ad=10.44 as=11.6 pd=76.6 ps=85.2
 xmr3 rr vcg sr vdd sky130_fd_pr__pfet_01v8 w=150 l=0.18 nf=15 ad=21.75 as=21.75 pd=154 ps=154
 
 * Clamp top at the triode edge of M1
@@ -31,9 +32,11 @@ xmr3 rr vcg sr vdd sky130_fd_pr__pfet_01v8 w=150 l=0.18 nf=15 ad=21.75 as=21.75 
 * V_SD of the top finger settles a fixed share of its overdrive below its saturation edge, so the
 * clamp follows the gate bias at every corner. The lvt device holds the lower fingers' drain about
 * 0.3 V below ct, since their DIBL at a full V_SD would move ct by tens of mV with the supply.
-xmx ct vrfb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xmf df vrfb ct ct sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 nf=7 ad=4.57 as=4.57 pd=33.74 ps=33.74
-xmh vss vrfb df vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xmx ct vgc vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmf df vgc ct ct sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 nf=7 ad=4.57 as=4.57 pd=33.74 ps=33.74
+* xmh follows vgc too, because on vrfb it would move df against the lower fingers' gates by the
+* whole supply step while M1's gates hold.
+xmh vss vgc df vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * Follower gate line, 50 uA in a copy of the follower devices over about 6 kOhm
 * rr and rq then sit near 0.3 V, the designed folding-node voltage.
@@ -81,5 +84,6 @@ xr45 vcm xu vss sky130_fd_pr__res_high_po w=1.41 l=84.5
 * Wire-load estimates, the bias lines to the OTA and the LO buffer
 cwvcg vcg vss 30f
 cwvrfb vrfb vss 15f
+cwvgc vgc vss 15f
 cwvlob vlob vss 10f
 .ends bias

@@ -2,10 +2,10 @@
 
 .subckt sink dp dn vss vbq vbr
 
-* Fixed part, 21 times the vbq diode for 2.1 mA
-* The other 0.4 mA of I_Q/2 comes through the vbr mirror with the follower bias current.
-xmqp dp vbq vss vss sky130_fd_pr__nfet_01v8 w=147 l=0.35 nf=42 ad=21.3 as=22.3 pd=156 ps=163
-xmqn dn vbq vss vss sky130_fd_pr__nfet_01v8 w=147 l=0.35 nf=42 ad=21.3 as=22.3 pd=156 ps=163
+* Fixed part, 9 times the vbq diode for 0.9 mA
+* The other 1.6 mA of I_Q/2 comes through the vbr mirror with the 200 uA follower bias current.
+xmqp dp vbq vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.35 nf=18 ad=9.14 as=10.15 pd=66.9 ps=74.1
+xmqn dn vbq vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.35 nf=18 ad=9.14 as=10.15 pd=66.9 ps=74.1
 
 * Replica mirror, N = 8 times the vbr diode
 * The sinks hang on the quad side of the coil, where their drain capacitance sits beside the quad's low

@@ -12,11 +12,11 @@
 .include cmfb.spice
 
 .subckt wanvgm vdd vss rfp rfn lop lon ifp ifn ctl hi iref
-xbias vdd vss iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xbias vdd vss iref vcg vrfb vlob vcm vbn vbp vc rr sr ct vgc bias
 xvamp vdd vss ctl ct sr vbn vbp vcg vamp
 xrepf vdd vss vbp vc rr vbr vbr repfollow
 xfixf vdd vss vbp vc vbq vbq fixfollow
-xota vdd vss rfp rfn vrfb vcg oxp oxn ota
+xota vdd vss rfp rfn vrfb vcg oxp oxn vgc ota
 xsink fp fn vss vbq vbr sink
 xlpk oxp oxn fp fn vss lpk
 xquad fp fn lp ln ifp ifn vss quad

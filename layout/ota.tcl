@@ -10,6 +10,7 @@ set cascode_fingers 120
 set group_fingers 4
 set dummy_fingers 2
 set bias_length 37.9
+set common_length 8.6
 set feed_length 3.2
 set cap_unit 25.6
 set cap_columns 3
@@ -183,6 +184,7 @@ set cascode_cell [device sky130_fd_pr__pfet_01v8 w $cascode_width l $cascode_len
 set input_dummy [device sky130_fd_pr__pfet_01v8 w $input_width l $input_length nf $dummy_fingers guard 0]
 set cascode_dummy [device sky130_fd_pr__pfet_01v8 w $cascode_width l $cascode_length nf $dummy_fingers guard 0]
 set bias_cell [device sky130_fd_pr__res_high_po_0p69 w $bias_width l $bias_length guard 1]
+set common_cell [device sky130_fd_pr__res_high_po_0p69 w $bias_width l $common_length guard 1]
 set feed_cell [device sky130_fd_pr__res_high_po_5p73 w $feed_width l $feed_length guard 1]
 set cap_cell [device sky130_fd_pr__cap_mim_m3_1 w $cap_unit l $cap_unit nx $cap_columns ny $cap_rows]
 
@@ -210,6 +212,7 @@ set far_line [list [expr {$input_high + 1.75}] [expr {$input_high + 2.25}]]
 set ntap_y [expr {$input_high + 2.9}]
 set ptap_y [expr {$ntap_y + 1.5}]
 set bias_y [expr {$ptap_y + 3.5}]
+set common_y [expr {$bias_y + 3.5}]
 set feed_y [expr {-($ptap_y + 6.0)}]
 set upper_line {0.3 0.8}
 set lower_line {-0.8 -0.3}
@@ -347,6 +350,7 @@ set cap_half_y [expr {$cap_rows * $cap_pitch_y / 2.0}]
 set cap_x [expr {$cap_edge + $cap_half_x}]
 set cap_y [expr {$cap_half_y + 1.8}]
 set bias_half [expr {$bias_length / 2.0}]
+set common_half [expr {$common_length / 2.0}]
 set feed_half [expr {$feed_length / 2.0}]
 
 # Join the plates of an array column by column with metal4 bars
@@ -406,7 +410,7 @@ foreach sx {-1 1} suffix {1 2} {
         lassign [dict get $rows $gate] low high
         via via2 $gx1 $low $gx2 $high
     }
-    rect metal3 $gx1 [lindex [dict get $lower_gates $gate] 0] $gx2 [expr {$bias_y + 0.3}]
+    rect metal3 $gx1 [lindex [dict get $lower_gates $gate] 0] $gx2 [expr {$common_y + 0.3}]
     tag $gate metal3 $gx1 8.0 $gx2 8.6
 
     # place the gate bias resistor along the top edge, its inner end on vrfb
@@ -418,6 +422,16 @@ foreach sx {-1 1} suffix {1 2} {
     rect metal2 $tip [expr {$bias_y - 0.3}] $gx1 [expr {$bias_y + 0.3}]
     via via2 $gx1 [expr {$bias_y - 0.3}] $gx2 [expr {$bias_y + 0.3}]
     rect metal1 [expr {$bias_x - $sx * ($bias_half + 1.0)}] [expr {$bias_y - 0.2}] 0 [expr {$bias_y + 0.2}]
+
+    # place the gate common-mode resistor above it, its inner end on vgc
+    set common_x [expr {$sx * ((abs($gx1) + abs($gx2)) / 2.0 - $common_half - 0.04)}]
+    place $common_cell rg$suffix $common_x $common_y 90
+    set outer [expr {$common_x + $sx * ($common_half + 0.4)}]
+    set tip [expr {$common_x + $sx * ($common_half + 1.6)}]
+    via via1 $outer [expr {$common_y - 0.16}] $tip [expr {$common_y + 0.16}]
+    rect metal2 $tip [expr {$common_y - 0.3}] $gx1 [expr {$common_y + 0.3}]
+    via via2 $gx1 [expr {$common_y - 0.3}] $gx2 [expr {$common_y + 0.3}]
+    rect metal1 [expr {$common_x - $sx * ($common_half + 1.0)}] [expr {$common_y - 0.2}] 0 [expr {$common_y + 0.2}]
 
     # place the cascode gate feed resistor below the rows, its lower end on vcg
     lassign [at $sx $feed_spine] fx1 fx2
@@ -460,6 +474,7 @@ foreach sx {-1 1} suffix {1 2} {
 }
 # Label the bias inputs and the cascode gate lines
 tag vrfb metal1 -0.5 [expr {$bias_y - 0.2}] 0.5 [expr {$bias_y + 0.2}]
+tag vgc metal1 -0.5 [expr {$common_y - 0.2}] 0.5 [expr {$common_y + 0.2}]
 tag vcg metal2 -0.5 [expr {$vcg_y - 0.3}] 0.5 [expr {$vcg_y + 0.3}]
 foreach net {c3 c4} {
     lassign [dict get $cascode_gates $net] low high

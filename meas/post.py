@@ -374,6 +374,57 @@ def vstep(run):
     return figures
 
 
+
+STEPS = ("supply_up", "supply_down", "ground_up", "ground_down")
+
+
+def steps(run):
+    """Quad current and IF common mode after 40 mV steps of the supply and of the chip ground, LO running.
+
+    The quad current is held against its mean over the last ten LO periods before the first step, and
+    the common mode against the settled value of each segment, since a step of either rail moves it.
+    """
+    wave, stim = read_table(run / "steps.txt"), stimulus(run / "steps.stim")
+    if missing := [name for name in ("f_lo",) + tuple(f"t_{step}" for step in STEPS) if name not in stim]:
+        raise MeasureError(f"the stimulus gives no {', '.join(missing)}")
+    time, period = wave["time"], 1 / stim["f_lo"]
+    starts = [stim[f"t_{step}"] for step in STEPS]
+    stops = starts[1:] + [time[-1]]
+    if any(stop <= start for start, stop in zip(starts, stops)):
+        raise MeasureError("the steps are not in order inside the run")
+    ends, quad = period_means(time, column(wave, "i(vload)"), period, time[0])
+    _, common = period_means(time, (column(wave, "v(ifp)") + column(wave, "v(ifn)")) / 2, period, time[0])
+
+    # take the DC quad current before the first step
+    before = (ends > starts[0] - 10 * period) & (ends <= starts[0])
+    if before.sum() < 5:
+        raise MeasureError("too few LO periods before the first step")
+    quad_dc = quad[before].mean()
+    if not quad_dc > 0:
+        raise MeasureError("no quad current before the first step")
+
+    # read each segment against its own settled values
+    figures = {}
+    for step, start, stop in zip(STEPS, starts, stops):
+        settle_quad, _ = settled_after(ends, quad, start, stop, STEP_BAND_SHARE * quad_dc)
+        settle_cm, cm_final = settled_after(ends, common, start, stop, SETTLE_BAND_V)
+        segment = (ends > start) & (ends <= stop)
+        figures[f"quad_min_{step}_ratio"] = float(quad[segment].min() / quad_dc)
+        figures[f"quad_max_{step}_ratio"] = float(quad[segment].max() / quad_dc)
+        figures[f"cm_peak_{step}_mv"] = 1e3 * float(np.max(np.abs(common[segment] - cm_final)))
+        figures[f"settle_{step}_ns"] = 1e9 * max(settle_quad, settle_cm)
+
+    # pick the worst of the four steps
+    lowest = min(figures[f"quad_min_{step}_ratio"] for step in STEPS)
+    highest = max(figures[f"quad_max_{step}_ratio"] for step in STEPS)
+    figures["quad_min_ratio"], figures["quad_max_ratio"] = lowest, highest
+    figures["quad_worst_ratio"] = lowest if 1 - lowest > highest - 1 else highest
+    figures["cm_peak_mv"] = max(figures[f"cm_peak_{step}_mv"] for step in STEPS)
+    figures["settle_ns"] = max(figures[f"settle_{step}_ns"] for step in STEPS)
+    figures["quad_dc_ma"] = 1e3 * quad_dc
+    return figures
+
+
 def cmfb(run):
     margins, gains = loop_cases(run, "cmfb", "v(vlg_drive)", "i(vprobe)")
     if len(margins) != 12:
@@ -537,7 +588,7 @@ def lofold(run):
 
 
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open", "steps")}
 
 
 def report(figures):

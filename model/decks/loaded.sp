@@ -8,11 +8,11 @@
 vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
-xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct vgc bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 xrepf vdd 0 vbp vc rr vbr vbr repfollow
 xfixf vdd 0 vbp vc vbq vbq fixfollow
-xota vdd 0 rfp rfn vrfb vcg oxp oxn ota
+xota vdd 0 rfp rfn vrfb vcg oxp oxn vgc ota
 xsink fp fn 0 vbq vbr sink
 xlpk oxp oxn fp fn 0 lpk
 xquad fp fn lp ln ifp ifn 0 quad

@@ -6,12 +6,12 @@
 vvdd vdd 0 {vdd}
 vctl vdd ctl {vctl_max}
 iref vdd iref {i_ref}
-xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct bias
+xbias vdd 0 iref vcg vrfb vlob vcm vbn vbp vc rr sr ct vgc bias
 xvamp vdd 0 ctl ct sr vbn vbp vcg vamp
 
 * replica drain held by its follower, as in the mixer, since the V_CTL amplifier reads the replica
 xrepf vdd 0 vbp vc rr vbr vbr repfollow
-xota vdd 0 rfp rfn vrfb vcg oxp oxn ota
+xota vdd 0 rfp rfn vrfb vcg oxp oxn vgc ota
 
 * pins driven differentially, folding nodes held by ammeters
 vrfp rfp 0 dc 0 ac 0.5
