@@ -2,7 +2,7 @@
 .include core.spice
 .include ../cells/lobuf.spice
 .param f_rf=0.2g a_rf=0
-.param v_step=40m t_edge=2n t_first=100n t_segment=250n
+.param v_step=40m t_edge=2n t_first=100n t_segment=250n t_step=10p
 .param t_supply_up={t_first} t_supply_down={t_first+t_segment}
 .param t_ground_up={t_first+2*t_segment} t_ground_down={t_first+3*t_segment}
 .param t_end={t_first+4*t_segment}
@@ -11,6 +11,7 @@
 .csparam t_ground_up={t_ground_up}
 .csparam t_ground_down={t_ground_down}
 .csparam t_end={t_end}
+.csparam t_step={t_step}
 
 * The chip's own ground vssc moves against node 0, where the RF, LO and next-stage sources return.
 xcore vdd vdd vdd_load vssc rfp rfn lp ln ifp ifn ctl hi iref vlob fold_p fold_n fold_p fold_n vlg vlg vbr vbr vbq vbq vcg vcg vbn core
@@ -47,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) vload#branch
-tran 10p $&t_end
+tran $&t_step $&t_end
 wrdata steps.txt v(ifp) v(ifn) i(vload)
 echo "f_lo $&f_lo" > steps.stim
 echo "t_supply_up $&t_supply_up" >> steps.stim
