@@ -1,7 +1,6 @@
 * steps: 40 mV steps of the supply and of the chip ground, LO running
 .include core.spice
 .include ../cells/lobuf.spice
-.param f_rf=0.2g a_rf=0
 .param v_step=40m t_edge=2n t_first=100n t_segment=250n t_step=10p
 .param t_supply_up={t_first} t_supply_down={t_first+t_segment}
 .param t_ground_up={t_first+2*t_segment} t_ground_down={t_first+3*t_segment}

@@ -22,12 +22,13 @@ xcin2f rfn g2 sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 xrb1 vrfb g1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
 xrb2 vrfb g2 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=37.9
 
-* Gate common mode for the replica and clamp, 5 kOhm from each gate
+* Gate common mode for the replica and clamp, 2 kOhm from each gate
 * The bias cell copies M1's gate bias from vgc, which follows g1 and g2 through a step of vdd or vss
-* as M1's own gates do. For the RF signal the pair sits beside the bias resistors, about 4 kOhm at
-* each gate, so the input corner moves from about 1 MHz to about 5 MHz.
-xrg1 g1 vgc vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=8.6
-xrg2 g2 vgc vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=8.6
+* as M1's own gates do. The replica gates' own capacitance to vdd drags vgc along at a supply edge,
+* and 5 kOhm let it trail g1 by about 7 mV during a 2 ns edge, so the pair is 2 kOhm. For the RF
+* signal it sits beside the bias resistors, and the input corner moves from about 1 MHz to 11 MHz.
+xrg1 g1 vgc vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.48
+xrg2 g2 vgc vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.48
 
 * Triode input pair, 128 fingers of 4.5 um, gm1 about 43 mS at V_SD = 0.24 V at tt
 * The width sets gm1 at the hot corners, where the mobility is lowest, and the 0.3 V overdrive keeps

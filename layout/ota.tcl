@@ -10,7 +10,7 @@ set cascode_fingers 120
 set group_fingers 4
 set dummy_fingers 2
 set bias_length 37.9
-set common_length 8.6
+set common_length 2.48
 set feed_length 3.2
 set cap_unit 25.6
 set cap_columns 3
