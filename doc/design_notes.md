@@ -507,3 +507,46 @@ corners with 45 uA and 55 uA into iref (extracted core). Every row of those benc
 
 The OTA current at maximum V_CTL moves from 13.1 to 15.1 mA at tt between the two, because the
 input-pair overdrive follows the gate-bias diode current.
+
+## Supply and ground steps
+
+The steps bench steps the supply by 40 mV and back, then the chip ground against the return of the
+RF, LO and next-stage sources by 40 mV and back, each with 2 ns edges, at maximum V_CTL in high mode
+with the LO running at 1.11 GHz. On revision B (extracted core, segments stretched to 600 ns so that
+each step could settle) the quad current swung from 0.70 to 1.34 of its DC value at tt and from 0.66
+to 1.40 at ss_cold, the IF common mode moved by up to 517 mV, and the slowest step took 464 ns to
+settle (ss_cold). M1's gates are held by the 8 pF RF coupling capacitors, so M1's V_SG follows a
+step of vdd, while the replica and the clamp took their gates from vrfb, which moves with vdd. The
+OTA current then moved and the sinks' copy did not, until M1's gate RC of about 150 ns had settled.
+
+Each input gate now has a res_high_po to a new OTA port vgc, and the replica (xmr1) and the whole
+clamp stack (xmx, xmf and xmh) take their gates from it, so they see M1's own gate common mode for a
+step of either rail. vrfb still biases g1 and g2 through the 19 kOhm resistors. A gate RC copy held
+to vss was not used, because a ground step would then move the replica against M1.
+
+With the gates matched, the sinks still trailed the OTA through the replica-mirror follower, and the
+error sat in the 2 ns of the edge. The follower now runs at 200 uA with 1 pF of compensation, and the
+fixed sinks shrink from 21 to 9 units so that I_Q/2 stays 2.5 mA. The replica gates' capacitance to
+vdd also drags vgc along at an edge, and with 5 kOhm resistors vgc trailed M1's gates by about 7 mV
+during the edge (design deck at tt with probes on both gates), so the resistors are 2 kOhm. The input
+corner moves from about 1 MHz to 11 MHz.
+
+| configuration (steps bench, extracted core) | quad current over DC, lowest and highest | common-mode excursion | slowest settling |
+|---|---|---|---|
+| revision B, tt | 0.695, 1.339 | 517 mV | 427 ns |
+| revision B, ss_cold | 0.657, 1.399 | 515 mV | 464 ns |
+| gates on vgc through 5 kOhm, follower at 50 uA and 5 pF, tt | 0.893, 1.135 | 248 mV | 31 ns |
+| the same, ss_cold | 0.877, 1.168 | 262 mV | 28 ns |
+| gates through 5 kOhm, follower at 200 uA and 1 pF, tt | 0.925, 1.104 | 176 mV | 35 ns |
+| gates through 2 kOhm, follower at 200 uA and 1 pF, tt | 0.951, 1.073 | 113 mV | 36 ns |
+| the same, worst of the five corners | 0.945 (ss_cold), 1.090 (ss_cold) | 126 mV (ss_hot) | 43 ns (ss_hot) |
+
+The ground steps set the worst figures at tt and at the slow corners, and the supply steps at the
+fast corners. The follower margins stay at 79.6 deg or more (follower bench, five corners), and
+the replica margin read from a current step falls from 56.9 deg (ff_cold) to 55.2 deg (ff_hot_low)
+at worst (followstep bench). The extra follower current adds 0.26 mW, and the power at tt is 43.3 mW
+(power bench). Every run named here simulated the OTA and the quad from their extraction and every
+other block from its schematic.
+
+The bench is one transient of 1.1 us at 10 ps steps, about 67 s of one core at tt. At 5 ps steps
+(111 s) no figure moved by more than 0.02% of the quad current or 0.2 mV of common mode (tt).
