@@ -549,4 +549,5 @@ at worst (followstep bench). The extra follower current adds 0.26 mW, and the po
 other block from its schematic.
 
 The bench is one transient of 1.1 us at 10 ps steps, about 67 s of one core at tt. At 5 ps steps
-(111 s) no figure moved by more than 0.02% of the quad current or 0.2 mV of common mode (tt).
+(111 s) no figure moved by more than 0.03% of the quad current or 0.2 mV of common mode, and the
+settling times not at all (tt).
