@@ -2,10 +2,10 @@
 
 .subckt sink dp dn vss vbq vbr
 
-* Fixed part, 9 times the vbq diode for 0.9 mA
-* The other 1.6 mA of I_Q/2 comes through the vbr mirror with the 200 uA follower bias current.
-xmqp dp vbq vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.35 nf=18 ad=9.14 as=10.15 pd=66.9 ps=74.1
-xmqn dn vbq vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.35 nf=18 ad=9.14 as=10.15 pd=66.9 ps=74.1
+* Fixed part, 17 times the vbq diode for 1.7 mA
+* The other 0.8 mA of I_Q/2 comes through the vbr mirror with the 100 uA follower bias current.
+xmqp dp vbq vss vss sky130_fd_pr__nfet_01v8 w=119 l=0.35 nf=34 ad=17.3 as=18.3 pd=126.3 ps=133.4
+xmqn dn vbq vss vss sky130_fd_pr__nfet_01v8 w=119 l=0.35 nf=34 ad=17.3 as=18.3 pd=126.3 ps=133.4
 
 * Replica mirror, N = 8 times the vbr diode
 * The sinks hang on the quad side of the coil, where their drain capacitance sits beside the quad's low
