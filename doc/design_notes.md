@@ -525,28 +525,32 @@ step of either rail. vrfb still biases g1 and g2 through the 19 kOhm resistors. 
 to vss was not used, because a ground step would then move the replica against M1.
 
 With the gates matched, the sinks still trailed the OTA through the replica-mirror follower, and the
-error sat in the 2 ns of the edge. The follower now runs at 200 uA with 1 pF of compensation, and the
-fixed sinks shrink from 21 to 9 units so that I_Q/2 stays 2.5 mA. The replica gates' capacitance to
-vdd also drags vgc along at an edge, and with 5 kOhm resistors vgc trailed M1's gates by about 7 mV
+error sat in the 2 ns of the edge. The follower now runs at 100 uA with 1 pF of compensation, and the
+fixed sinks shrink from 21 to 17 units so that I_Q/2 stays 2.5 mA. The replica gates' capacitance to
+vdd also drags vgc along at an edge, and with 5 kOhm resistors vgc trailed M1's gates by up to 7 mV
 during the edge (design deck at tt with probes on both gates), so the resistors are 2 kOhm. The input
 corner moves from about 1 MHz to 11 MHz.
 
-| configuration (steps bench, extracted core) | quad current over DC, lowest and highest | common-mode excursion | slowest settling |
+| configuration (steps bench) | quad current over DC, lowest and highest | common-mode excursion | slowest settling |
 |---|---|---|---|
 | revision B, tt | 0.695, 1.339 | 517 mV | 427 ns |
 | revision B, ss_cold | 0.657, 1.399 | 515 mV | 464 ns |
 | gates on vgc through 5 kOhm, follower at 50 uA and 5 pF, tt | 0.893, 1.135 | 248 mV | 31 ns |
 | the same, ss_cold | 0.877, 1.168 | 262 mV | 28 ns |
 | gates through 5 kOhm, follower at 200 uA and 1 pF, tt | 0.925, 1.104 | 176 mV | 35 ns |
-| gates through 2 kOhm, follower at 200 uA and 1 pF, tt | 0.951, 1.073 | 113 mV | 36 ns |
-| the same, worst of the five corners | 0.945 (ss_cold), 1.090 (ss_cold) | 126 mV (ss_hot) | 43 ns (ss_hot) |
+| gates through 2 kOhm, follower at 200 uA and 1 pF, worst of the five corners | 0.945, 1.090 (ss_cold) | 126 mV (ss_hot) | 43 ns (ss_hot) |
+| gates through 2 kOhm, follower at 50 uA and 1 pF, worst of ss_hot, ss_cold and ff_hot_low | 0.935 (ss_hot), 1.097 (ss_cold) | 147 mV (ss_hot) | 38 ns (ss_hot) |
+| gates through 2 kOhm, follower at 100 uA and 1 pF, tt | 0.950, 1.076 | 119 mV | 35 ns |
+| the same, worst of the five corners | 0.942 (ss_hot), 1.092 (ss_cold) | 134 mV (ss_hot) | 41 ns (ss_hot) |
 
-The ground steps set the worst figures at tt and at the slow corners, and the supply steps at the
-fast corners. The follower margins stay at 79.6 deg or more (follower bench, five corners), and
-the replica margin read from a current step falls from 56.9 deg (ff_cold) to 55.2 deg (ff_hot_low)
-at worst (followstep bench). The extra follower current adds 0.26 mW, and the power at tt is 43.3 mW
-(power bench). Every run named here simulated the OTA and the quad from their extraction and every
-other block from its schematic.
+The follower at 200 uA cost 0.14 dB of gain at ff_hot_low against revision B (mix bench, 13.98 dB
+against 14.13 dB), and at 100 uA it costs 0.05 dB (14.08 dB) for nearly the same step figures, so
+100 uA was kept. The ground steps set the worst quad current at every corner, and the worst common
+mode at every corner but ff_cold. The follower margins stay at 79.4 deg or more (follower bench, five
+corners), and the replica margin read from a current step falls from 56.9 deg to 54.9 deg at worst
+(followstep bench, ff_cold). The power at tt is 43.1 mW (power bench). The noise figure estimate at
+tt rises from 10.7 to 11.0 dB (noise bench). Every run named here simulated the OTA and the quad
+from their extraction and every other block from its schematic.
 
 The bench is one transient of 1.1 us at 10 ps steps, about 67 s of one core at tt. At 5 ps steps
 (111 s) no figure moved by more than 0.03% of the quad current or 0.2 mV of common mode, and the
