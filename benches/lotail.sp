@@ -21,33 +21,20 @@ iprobe 0 drive dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* voltage injection, then current injection
+* voltage injection, then current injection, read by meas.post lotail
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 1k 20g
-set voltage_run = $curplot
-let vx1 = v(drive)
-let ix1 = i(vprobe)
+wrdata lotail_ref_v.txt v(drive) i(vprobe)
+destroy all
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1k 20g
-let vx2 = v(drive)
-let ix2 = i(vprobe)
-
-* combine the runs and read the first unity crossing
-let loop = -1/(1 - 1/(2*({$voltage_run}.ix1*vx2 - {$voltage_run}.vx1*ix2) + {$voltage_run}.vx1 + ix2))
-let magnitude = abs(loop)
-let phase = 180/pi*cph(loop)
-let phase = phase - 360*floor(phase[0]/360 + 0.5)
-meas ac ugf when magnitude=1 cross=1
-meas ac phase_at_ugf find phase when magnitude=1 cross=1
-let pm = 180 + phase_at_ugf
-let gain_db = db(magnitude[0])
-let ugf_mhz = ugf/1e6
-echo "pm_deg = $&pm"
-echo "loop_gain_db = $&gain_db"
-echo "ugf_mhz = $&ugf_mhz"
+wrdata lotail_ref_i.txt v(drive) i(vprobe)
+destroy all
 
 * replica voltage, the V_GS that sets the swing
 op

@@ -12,7 +12,7 @@ def phase_margin(frequency, loop):
 
     loop holds T(j2 pi f) for a negative-feedback loop, so T is large and near 0 degrees at low
     frequency and the margin is 180 + arg(T) at the first |T| = 1 crossing. A loop that never crosses,
-    or starts below unity, has no margin.
+    starts below unity, or starts outside +-90 degrees has no margin.
     """
     frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
     if frequency.size < 3 or frequency.size != loop.size or np.any(np.diff(frequency) <= 0):
@@ -22,17 +22,22 @@ def phase_margin(frequency, loop):
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain starts at {magnitude[0]:.3g}, at or below unity")
+
+    # refuse positive feedback, or a probe put in backwards
+    start = math.degrees(np.angle(loop[0]))
+    if abs(start) > 90:
+        raise MeasureError(f"the loop gain starts at {start:.1f} deg, outside +-90 deg: the loop's sign is wrong")
+
     below = np.nonzero(magnitude <= 1)[0]
     if below.size == 0:
         raise MeasureError("the loop gain never falls to unity in the swept range")
     high = below[0]
     low = high - 1
+
     # interpolate on log scales
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
     crossing = math.exp(math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low])))
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    # a negative-feedback loop gain starts near 0 degrees, so fold the unwrapped start into (-180, 180]
-    phase -= 360 * round(phase[0] / 360)
     at_crossing = phase[low] + share * (phase[high] - phase[low])
     return 180 + at_crossing, crossing
 

@@ -33,8 +33,8 @@ def folder():
     return Path(name)
 
 
-def stimulus(path):
-    """The 'name value' lines that a deck echoes beside its waveform."""
+def stimulus(path, *required):
+    """The 'name value' lines that a deck echoes beside its waveform, which must hold every required name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -47,6 +47,8 @@ def stimulus(path):
             found[words[0]] = float(words[1])
         except ValueError:
             raise MeasureError(f"{path}: unreadable number in {line!r}") from None
+    if missing := [name for name in required if name not in found]:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
     return found
 
 
@@ -55,13 +57,13 @@ def conversion(wave, stim):
     time, stop = wave["time"], wave["time"][-1]
     rf_periods = math.floor((stop - RF_START) * stim["f_rf"] + 1e-6)
     # a grid near 140 GS/s, so the LO's products near 7 GHz do not fold onto the IF
-    if_phasor = tone(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], stop, IF_PERIODS, IF_POINTS_PER_PERIOD)
-    rf_phasor = tone(time, wave["v(rfp)"] - wave["v(rfn)"], stim["f_rf"], stop, rf_periods)
+    if_phasor = tone(time, column(wave, "v(ifp)") - column(wave, "v(ifn)"), stim["f_if"], stop, IF_PERIODS, IF_POINTS_PER_PERIOD)
+    rf_phasor = tone(time, column(wave, "v(rfp)") - column(wave, "v(rfn)"), stim["f_rf"], stop, rf_periods)
     return if_phasor, rf_phasor
 
 
 def gain_of(path, stim_path):
-    wave, stim = read_table(path), stimulus(stim_path)
+    wave, stim = read_table(path), stimulus(stim_path, "f_rf", "f_if")
     if_phasor, rf_phasor = conversion(wave, stim)
     return db(abs(if_phasor) / abs(rf_phasor)), wave, stim
 
@@ -258,8 +260,8 @@ def offset(run):
 
 
 def power(run):
-    wave, stim = read_table(run / "power.txt"), stimulus(run / "power.stim")
-    current = -average(wave["time"], wave["i(vvdd)"], wave["time"][-1], 16, stim["f_lo"])
+    wave, stim = read_table(run / "power.txt"), stimulus(run / "power.stim", "f_lo", "vdd")
+    current = -average(wave["time"], column(wave, "i(vvdd)"), wave["time"][-1], 16, stim["f_lo"])
     return {"p_mw": 1e3 * stim["vdd"] * current, "idd_ma": 1e3 * current}
 
 
@@ -310,16 +312,33 @@ def startup_open(run):
             "vctl_open_v": float(average(time, wave["vctl"], time[-1], 16, stim["f_lo"]))}
 
 
-def loop_cases(run, prefix, node, probe):
-    """Phase margin and low-frequency loop gain in dB of each Tian probe case PREFIX_CASE_v/i.txt."""
-    margins, gains = {}, {}
+def loop_readings(run, prefix, node, probe):
+    """(phase margin, unity-gain frequency, low-frequency loop gain in dB) of each Tian probe case PREFIX_CASE_v/i.txt."""
+    found = {}
     for path in sorted(glob.glob(str(run / f"{prefix}_*_v.txt"))):
         case = Path(path).name[len(prefix) + 1:-len("_v.txt")]
         voltage, current = read_complex(path), read_complex(path.replace("_v.txt", "_i.txt"))
+        for name in (node, probe):
+            if name not in voltage or name not in current:
+                raise MeasureError(f"{Path(path).name}: no column {name}")
         loop = tian((voltage[node], voltage[probe]), (current[node], current[probe]))
-        margins[case] = phase_margin(voltage["frequency"], loop)[0]
-        gains[case] = db(abs(loop[0]))
-    return margins, gains
+        margin, crossing = phase_margin(voltage["frequency"].real, loop)
+        found[case] = (margin, crossing, db(abs(loop[0])))
+    return found
+
+
+def loop_cases(run, prefix, node, probe):
+    """Phase margin and low-frequency loop gain in dB of each Tian probe case PREFIX_CASE_v/i.txt."""
+    found = loop_readings(run, prefix, node, probe)
+    return {case: value[0] for case, value in found.items()}, {case: value[2] for case, value in found.items()}
+
+
+def lotail(run):
+    found = loop_readings(run, "lotail", "v(drive)", "i(vprobe)")
+    if list(found) != ["ref"]:
+        raise MeasureError(f"found the loop cases {list(found)}, not the one case ref")
+    margin, crossing, gain = found["ref"]
+    return {"pm_deg": margin, "loop_gain_db": gain, "ugf_mhz": crossing / 1e6}
 
 
 STEP_BAND_SHARE = 0.02
@@ -529,15 +548,15 @@ def quad_conv(run):
 
 def lofold(run):
     """IF current per unit of folding current with the LO running, against the 2/pi of ideal switching."""
-    wave, stim = read_table(run / "lofold.txt"), stimulus(run / "lofold.stim")
-    current = (wave["i(vifp)"] - wave["i(vifn)"]) / 2
+    wave, stim = read_table(run / "lofold.txt"), stimulus(run / "lofold.stim", "f_if", "a_inj")
+    current = (column(wave, "i(vifp)") - column(wave, "i(vifn)")) / 2
     # a fine grid keeps the LO harmonics of the held IF currents from folding onto the IF
     phasor = tone(wave["time"], current, stim["f_if"], wave["time"][-1], IF_PERIODS, IF_POINTS_PER_PERIOD)
     return {"conv_db": db(abs(phasor) / stim["a_inj"] * math.pi / 2)}
 
 
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open", "lotail")}
 
 
 def report(figures):
