@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 RUN ?= build/signoff/wanvgm
 
-.PHONY: all deps test sim mix layout pictures signoff pending plots datasheet crossings clean model model-card surface tables logic logic-test flattening flow iref
+.PHONY: all deps test sim mix layout pictures signoff pending plots datasheet crossings clean model model-card model-cards surface tables logic logic-test flattening flow iref
 
 all: test model logic layout signoff
 
@@ -52,6 +52,10 @@ build/wanvgm.osdi: model/wanvgm.va
 model-card: deps layout model
 	signoff sim $(CONFIG) model --corner tt
 	cp build/signoff/wanvgm.sim.model/spec/model/tt/wanvgm_tt.model model/wanvgm_tt.model
+
+# model cards of the five sign-off corners, from the model bench of one sign-off run
+model-cards: deps
+	python3 -m model.cards $(RUN) --command "make model-cards RUN=$(RUN)"
 
 surface: deps model
 	python3 -m model.surface model/wanvgm_tt.model -o model/surface_tt.csv

@@ -20,11 +20,11 @@ echo "f_if $&f_if" >> iip3.stim
 * maximum gain at three levels well below the 1 dB point
 * The gain settles by about 0.025 dB in the first 100 ns after the LO starts (ff, 85 C, 1.98 V, high
 * passives, extracted core), which a window from 20 ns read as IM3 64 dB below the tones. Each run
-* therefore lasts 420 ns, and only its last 200 ns are read.
+* therefore lasts 320 ns, and only its last 200 ns are read.
 foreach level -32 -27 -22
   alterparam p_rf_dbm=$level
   reset
-  tran 5p 420n
+  tran 5p 320n
   wrdata iip3_max_{$level}.txt v(ifp) v(ifn) v(rfp) v(rfn)
   destroy all
 end
@@ -39,12 +39,12 @@ destroy all
 
 * lowest gain: low mode, minimum V_CTL
 alterparam tone2=1
-foreach level -21 -16 -11
+foreach level -16 -11
   alterparam p_rf_dbm=$level
   reset
   alter vctl dc = $&vctl_min
   alter vhi dc = 0
-  tran 5p 420n
+  tran 5p 320n
   wrdata iip3_min_{$level}.txt v(ifp) v(ifn) v(rfp) v(rfn)
   destroy all
 end

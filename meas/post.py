@@ -160,8 +160,9 @@ def lo_swing(wave, stim):
 
 
 # Time from the start of a two-tone run before its window. The gain settles for about 100 ns after
-# the LO starts, and a window that takes in that settling reads IM3 about 64 dB below the tones.
-TWO_TONE_SETTLE = 200e-9
+# the LO starts, and a window that takes in that settling reads IM3 about 64 dB below the tones. A
+# window from 120 ns reads the intercepts within 0.01 dB of one from 220 ns.
+TWO_TONE_SETTLE = 120e-9
 
 
 def two_tone(path, stim):
@@ -172,7 +173,7 @@ def two_tone(path, stim):
                 "im3_low": (2 * first - second, f_lo - (2 * first - second)), "im3_high": (2 * second - first, f_lo - (2 * second - first))}
     time, stop = wave["time"], wave["time"][-1]
     window = 200e-9
-    if stop - time[0] < TWO_TONE_SETTLE + window:
+    if stop - time[0] < TWO_TONE_SETTLE + window - 1e-12:
         raise MeasureError(f"{path}: the run is shorter than {1e9 * TWO_TONE_SETTLE:.0f} ns of settling and the 200 ns window")
     if_diff, rf_diff = wave["v(ifp)"] - wave["v(ifn)"], wave["v(rfp)"] - wave["v(rfn)"]
     levels = {}

@@ -27,6 +27,11 @@ COMPARE_SIXTIETHS = (0, 6, 14, 24, 36, 48, 60)
 TWO_TONE_MAX = (-27, -22)
 TWO_TONE_MIN = (-16, -11)
 
+# unfitted intercept checks: high mode below the lowest corner's clamp (about 0.19 V at ss_cold) by
+# more than the amplifier's selection width, and low mode at maximum V_CTL
+CHECK_VCTL = 0.14
+CHECK_LEVELS = {"mid": (-22, -17), "low_mode": (-27, -22)}
+
 CONV_AMPLITUDE = 0.1e-3
 NORTON_POINTS_GHZ = (0.2, 0.7, 1.4, 2.0)
 CLO_IN = 0.3e-12
@@ -134,15 +139,34 @@ def block_runs(workspace, extremes, band_hz, vdd):
     # whole mixer with the RF idle, for the offset and the supply current
     found["nominal"] = nominal_run(workspace, "nominal_mixer", TRANSISTOR_DUT)
 
-    # two tones at each V_CTL extreme, high mode
-    cases = two_tone_cases(extremes)
-    levels = two_tone_runs(workspace, "two_tone_mixer", cases, TRANSISTOR_DUT, vdd)
-    found["two_tone"] = {value: [level for (_, vctl, _), level in zip(cases, levels) if vctl == value] for value in extremes}
+    # two tones at each V_CTL extreme, high mode, for the fit, and at the unfitted check points
+    fitted, checks = two_tone_cases(extremes), check_cases(extremes)
+    levels = two_tone_runs(workspace, "two_tone_mixer", fitted + [case for cases in checks.values() for case in cases],
+                           TRANSISTOR_DUT, vdd)
+    found["two_tone"] = {value: [level for (_, vctl, _), level in zip(fitted, levels) if vctl == value] for value in extremes}
+    found["two_tone_check"] = split_checks(checks, levels[len(fitted):])
     return found
 
 
 def two_tone_cases(extremes):
     return [(True, extremes[0], level) for level in TWO_TONE_MIN] + [(True, extremes[1], level) for level in TWO_TONE_MAX]
+
+
+def check_cases(extremes):
+    """Two-tone cases of each unfitted check point: high mode at CHECK_VCTL, low mode at maximum V_CTL."""
+    if not extremes[0] < CHECK_VCTL < extremes[1]:
+        raise RunError(f"the check point {CHECK_VCTL:g} V lies outside the V_CTL range {format_list(extremes)} V")
+    points = {"mid": (True, CHECK_VCTL), "low_mode": (False, extremes[1])}
+    return {name: [(*points[name], level) for level in CHECK_LEVELS[name]] for name in points}
+
+
+def split_checks(checks, levels):
+    """The levels of a run of every check case, in check_cases() order, back by check point."""
+    found, start = {}, 0
+    for name, cases in checks.items():
+        found[name] = levels[start:start + len(cases)]
+        start += len(cases)
+    return found
 
 
 def intercepts(data, extremes):
@@ -226,6 +250,19 @@ TABLE_BANDS = (0, 7, 9, 18, 27, 30, 36)
 TRANSISTOR_CHECKS = (("hi", 0, 36), ("hi", -8, 16), ("hi", 1, 0), ("lo", 0, 36), ("lo", -6, 16), ("lo", 1, 6))
 
 
+def reuse_runs(workspace, name, cases, done, vdd):
+    """Transistor gains of cases, run afresh only where done holds no gain of the same case."""
+    def key(case):
+        high, vctl, rf = case
+        return high, round(vctl, 6), round(rf)
+
+    known = {key(case): gain for case, gain in done.items()}
+    fresh = [case for case in cases if key(case) not in known]
+    print(f"{len(fresh)} transistor runs, {len(cases) - len(fresh)} taken from the runs at 1 GHz", file=sys.stderr)
+    gains = iter(gain_runs(workspace, name, fresh, TRANSISTOR_DUT, vdd))
+    return [known[key(case)] if key(case) in known else next(gains) for case in cases]
+
+
 def table_cases(tables, points):
     """(high, V_CTL, f_RF, request in dB) for (mode, request in steps, band) points of the committed tables."""
     cases = []
@@ -295,20 +332,33 @@ def main():
         transistors = gain_runs(workspace, "mixer", cases, TRANSISTOR_DUT, vdd)
         model = gain_runs(workspace, "model", cases, dut, vdd, osdi=True, view="model")
 
-        # intercept of the model at maximum gain, at the levels of the transistors' run
-        model_levels = two_tone_runs(workspace, "two_tone_model", [(True, extremes[1], level) for level in TWO_TONE_MAX],
+        # intercepts of the model at the fit point and at the check points, at the transistors' levels
+        fitted, checks = [(True, extremes[1], level) for level in TWO_TONE_MAX], check_cases(extremes)
+        model_levels = two_tone_runs(workspace, "two_tone_model", fitted + [case for cases in checks.values() for case in cases],
                                      dut, vdd, osdi=True, view="model")
-        model_iip3 = iip3_dbm(model_levels)
+        model_iip3 = iip3_dbm(model_levels[:len(fitted)])
         reference, slope = transistor_iip3[extremes[1]]
         bound = slope > IM3_SLOPE[1]
-        print(f"IIP3 at maximum gain: model {model_iip3[0]:.2f} dBm against the transistors' "
-              f"{'lower bound' if bound else 'intercept'} {reference:.2f} dBm (IM3 {slope:.2f} dB per dB), "
-              f"which is also the fit point of aip3_max", file=sys.stderr)
+        print(f"IIP3 at maximum gain, the fit point of aip3_max: model {model_iip3[0]:.2f} dBm against the transistors' "
+              f"{'lower bound' if bound else 'intercept'} {reference:.2f} dBm (IM3 {slope:.2f} dB per dB)", file=sys.stderr)
+        check_figures = {}
+        for name, levels in split_checks(checks, model_levels[len(fitted):]).items():
+            try:
+                transistors_here, slope_here = iip3_dbm(data["two_tone_check"][name])
+            except MeasureError as error:
+                raise fit.FitError(f"two-tone check run {name}: {error}") from None
+            model_here = iip3_dbm(levels)[0]
+            high, vctl, _ = checks[name][0]
+            print(f"IIP3 check {name}, {'high' if high else 'low'} mode at V_CTL {vctl:g} V: model {model_here:.2f} dBm "
+                  f"against the transistors' {transistors_here:.2f} dBm (IM3 {slope_here:.2f} dB per dB)", file=sys.stderr)
+            check_figures |= {f"iip3_{name}_err_db": abs(model_here - transistors_here),
+                              f"iip3_{name}_model_dbm": model_here, f"iip3_{name}_transistors_dbm": transistors_here,
+                              f"im3_slope_{name}": slope_here, f"iip3_{name}_bound": int(slope_here > IM3_SLOPE[1])}
 
         # gain over the band at both V_CTL extremes, high mode
         band_cases = [(True, vctl, rf) for vctl in extremes for rf in band_hz]
-        print(f"{len(band_cases)} transistor runs over the band", file=sys.stderr)
-        band_transistors = gain_runs(workspace, "band_mixer", band_cases, TRANSISTOR_DUT, vdd)
+        print(f"{len(band_cases)} gains over the band", file=sys.stderr)
+        band_transistors = reuse_runs(workspace, "band_mixer", band_cases, dict(zip(cases, transistors)), vdd)
         band_model = gain_runs(workspace, "band_model", band_cases, dut, vdd, osdi=True, view="model")
         # committed controller tables against this corner's model
         committed = generator.read_header(ROOT / "logic" / "gainctl_table.svh")
@@ -348,7 +398,9 @@ def main():
         "gain_err_db": max(errors),
         "gain_inner_err_db": max(inner),
         "band_err_db": max(band_errors),
-        "iip3_err_db": abs(model_iip3[0] - reference),
+        "iip3_err_db": max(check_figures[f"iip3_{name}_err_db"] for name in CHECK_LEVELS),
+        **check_figures,
+        "iip3_fit_err_db": abs(model_iip3[0] - reference),
         "iip3_model_dbm": model_iip3[0],
         "iip3_transistors_dbm": reference,
         "im3_slope_transistors": slope,

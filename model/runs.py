@@ -124,9 +124,8 @@ def gain_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):
     return gains
 
 
-# two-tone runs hold 200 ns of whole periods of every product after 20 ns of settling, as the iip3 bench does
-# the two-tone reading skips the run's first TWO_TONE_SETTLE, where the LO's start bends the IM3 bins
-TWO_TONE_STOP = TWO_TONE_SETTLE + 220e-9
+# two-tone runs as long as the iip3 bench's: the settling that the reading skips, then its 200 ns window
+TWO_TONE_STOP = TWO_TONE_SETTLE + 200e-9
 
 
 def two_tone_runs(workspace, name, cases, dut, vdd, osdi=False, view="transistors"):
