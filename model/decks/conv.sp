@@ -46,7 +46,7 @@ foreach vc @EXTREMES@
     alterparam f_rf=$rf
     reset
     alter vctl dc = $vc
-    tran 5p 45n
+    tran 5p 60n
     wrdata conv_{$vc}_{$rf}.txt i(vifp) i(vifn)
     destroy all
   end
