@@ -5,8 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.post import FLAT_POINTS_GHZ, gain, lofold, mix, power
-from meas.post import flat
+from meas.post import FLAT_POINTS_GHZ, flat, gain, lofold, mix, power
 from meas.waves import MeasureError
 from test_flat_band import write_point
 
@@ -186,6 +185,17 @@ def test_flat_without_the_reference_fails(tmp_path):
     print("leaving out 0.5 GHz")
     write_flat(tmp_path, {point: 14.0 for point in FLAT_POINTS_GHZ if point != 0.5})
     with pytest.raises(MeasureError, match="0.5"):
+        flat(tmp_path)
+
+
+def test_flat_garbled_waveform_fails(tmp_path):
+    print("a 2 GHz run cut off in the middle of a row")
+    write_flat(tmp_path, {point: 14.0 for point in FLAT_POINTS_GHZ})
+    path = tmp_path / "flat_2.0e9.txt"
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
         flat(tmp_path)
 
 
