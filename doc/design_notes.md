@@ -529,8 +529,9 @@ and each must fail.
 | lotail, ff_hot_low | 78.89 deg, 19.76 MHz | 78.89 deg, 19.75 MHz |
 
 Both are from `signoff sim signoff/wanvgm.toml lotail`, whose cells are all schematic. The small change of the crossing comes from interpolating it on log scales instead of
-ngspice's linear meas. The cmfb, vamp and follower benches at tt (extracted core) still read 96.3,
-91.2, 83.3 and 88.8 deg under the new check.
+ngspice's linear meas. Under the new check the cmfb, vamp, follower and lotail benches still read
+every margin at the five sign-off corners, 77.0 to 104.2 deg (`signoff sim signoff/wanvgm.toml lotail
+vamp follower cmfb`, extracted core).
 
 ## Model IIP3 where nothing is fitted
 
