@@ -510,38 +510,39 @@ input-pair overdrive follows the gate-bias diode current.
 
 ## Loop gains of the wrong sign
 
-The phase-margin reading folded the start phase of the loop gain into (-180, 180] and returned 180
-deg plus the phase at the crossing without any bound. A loop of the wrong sign, from a sign slip in a
-cell or a probe put in backwards, therefore read as a large margin: the ideal two-pole loop of the
-margin test reads 31.8 deg, and its negative read 211.8 deg. cmfb_pm, vamp_pm, the two follower
-margins and lotail_pm could not fail for a reversed loop, and the lotail deck repeated the same fold
-in its own control script.
+The phase-margin reading folded the start phase of the loop gain into (-180, 180] and returned 180 deg
+plus the phase at the crossing without any bound. A loop of the wrong sign, from a sign slip in a cell
+or a probe put in backwards, therefore read as a large margin: the ideal two-pole loop of the margin
+test reads 31.8 deg, and its negative read 211.8 deg. cmfb_pm, vamp_pm, the two follower margins and
+lotail_pm could not fail for a reversed loop, and the lotail deck repeated the same fold in its own
+control script.
 
-`meas/margin.py` now refuses a loop gain whose phase at the lowest swept frequency lies outside
-+-90 deg. The lotail deck writes its two probe runs with wrdata, and `meas.post lotail` reads them
-through the same Tian combination and margin as the other loops. The tests run the negated two-pole
-loop, a loop with two poles below the sweep (start near -180 deg) and a start 2 deg past -90 deg,
-and each must fail.
+`meas/margin.py` now refuses a loop gain whose phase at the lowest swept frequency lies outside +-90
+deg. The lotail deck writes its two probe runs with wrdata, and `meas.post lotail` reads them through
+the same Tian combination and margin as the other loops. The tests run the negated two-pole loop, a
+loop with two poles below the sweep (start near -180 deg) and a start 2 deg past -90 deg, and each
+must fail.
 
 | run | before | after |
 |---|---|---|
 | lotail, tt | 78.12 deg, 20.15 MHz | 78.12 deg, 20.14 MHz |
 | lotail, ff_hot_low | 78.89 deg, 19.76 MHz | 78.89 deg, 19.75 MHz |
 
-Both are from `signoff sim signoff/wanvgm.toml lotail`, whose cells are all schematic. The small change of the crossing comes from interpolating it on log scales instead of
-ngspice's linear meas. Under the new check the cmfb, vamp, follower and lotail benches still read
-every margin at the five sign-off corners, 77.0 to 104.2 deg (`signoff sim signoff/wanvgm.toml lotail
-vamp follower cmfb`, extracted core).
+Both are from `signoff sim signoff/wanvgm.toml lotail`, whose cells are all schematic. The small
+change of the crossing comes from interpolating it on log scales instead of ngspice's linear meas.
+Under the new check the cmfb, vamp, follower and lotail benches still read every margin at the five
+sign-off corners, 77.0 to 104.2 deg (`signoff sim signoff/wanvgm.toml lotail vamp follower cmfb`,
+extracted core).
 
 ## Model IIP3 where nothing is fitted
 
-The row iip3_err compared the model with the transistors at maximum V_CTL in high mode, where
-aip3_max is trimmed until the model's two-tone reading equals the transistors'. It read 0.002 dB and
-could not fail. The model bench now runs the transistors and the model at two points that no
-parameter is fitted to, with tones at 1.00 and 1.01 GHz read by the iip3 bench's fit. The first is
-high mode at V_CTL 0.14 V, 50 mV below the lowest clamp (about 0.19 V at ss_cold), with tones at -22
-and -17 dBm. The second is low mode at maximum V_CTL, with tones at -27 and -22 dBm. iip3_err is the
-larger error of the two, and the residual at the fit point is the stretch row iip3_fit_err.
+The row iip3_err compared the model with the transistors at maximum V_CTL in high mode, where aip3_max
+is trimmed until the model's two-tone reading equals the transistors'. It read 0.002 dB and could not
+fail. The model bench now runs the transistors and the model at two points that no parameter is fitted
+to, with tones at 1.00 and 1.01 GHz read by the iip3 bench's fit. The first is high mode at V_CTL 0.14
+V, 50 mV below the lowest clamp (about 0.19 V at ss_cold), with tones at -22 and -17 dBm. The second
+is low mode at maximum V_CTL, with tones at -27 and -22 dBm. iip3_err is the larger error of the two,
+and the residual at the fit point is the stretch row iip3_fit_err.
 
 The model reads low at both points at every corner, and the row is missed (model bench, the five
 sign-off corners, extracted core, `signoff sim signoff/wanvgm.toml model --corner
@@ -559,12 +560,12 @@ At ff_hot_low the transistors' IM3 rises 3.5 to 4.4 dB per dB at all three point
 there are the fit's lower bounds. The fit-point residual is at most 0.002 dB.
 
 The model has one cubic term, at its input, with its intercept interpolated linearly in V_CTL between
-the two extremes, so it reads nearly the same intercept in both modes. The transistors read 2.1 to
-3.6 dB more in low mode than in high mode at the same V_CTL, which points to IM3 made on the IF side,
+the two extremes, so it reads nearly the same intercept in both modes. The transistors read 2.1 to 3.6
+dB more in low mode than in high mode at the same V_CTL, which points to IM3 made on the IF side,
 whose swing is 5.5 dB smaller in low mode at tt. The attempts so far are below. The second and the
 third are hand calculations from the transistors' figures at tt (intercepts of 9.09, 7.60, 2.35 and
-4.42 dBm, tone gains of -1.5, 11.3, 16.0 and 10.5 dB at 0.04 V, 0.14 V, 0.42 V and low mode), with
-the intercepts of the input and the IF side added as a cascade, and not model runs.
+4.42 dBm, tone gains of -1.5, 11.3, 16.0 and 10.5 dB at 0.04 V, 0.14 V, 0.42 V and low mode), with the
+intercepts of the input and the IF side added as a cascade, and not model runs.
 
 | attempt | 0.14 V, error | low mode, error |
 |---|---|---|
@@ -573,27 +574,27 @@ the intercepts of the input and the IF side added as a cascade, and not model ru
 | IF-side term sized from the low-mode point, input term linear in V_CTL between the extremes | -2.15 dB | 0 dB, fitted |
 
 The third shows why no law through the two extremes will do: with the IF-side share taken out, the
-input term of the transistors is 9.3, 11.6 and 5.6 dBm at 0.04, 0.14 and 0.42 V, a peak in
-mid-range. A model that meets the row needs its intercept fitted at more V_CTL points and an IF-side
-term from a block run of its own, for example the loaded block run with two folding-current tones.
+input term of the transistors is 9.3, 11.6 and 5.6 dBm at 0.04, 0.14 and 0.42 V, a peak in mid-range.
+A model that meets the row needs its intercept fitted at more V_CTL points and an IF-side term from a
+block run of its own, for example the loaded block run with two folding-current tones.
 
 ## Processor time of the model and iip3 benches
 
 The two-tone runs of the iip3 bench and the model bench lasted 420 ns, of which the last 200 ns were
-read. Read again with the window ending 100 ns earlier, the 420 ns runs of the iip3 bench gave the same
-intercepts within 0.01 dB at tt and ff_hot_low, while windows starting at 40 to 60 ns moved them by
-up to 0.46 dB. Both benches now run 320 ns and read from 120 ns. The lowest-gain intercept used the
-levels -21, -16 and -11 dBm, every pair of them cubic. The level of -21 dBm was dropped. With both changes the
-figure moved by 0.043 dB at tt and 0.005 dB at ff_hot_low, about the 0.05 dB by which it moves with
-the window's position. The model bench takes the band comparison's transistor gains at 1 GHz
-at both V_CTL extremes from the runs at 1 GHz against V_CTL, which are the same runs.
+read. Read again with the window ending 100 ns earlier, the 420 ns runs of the iip3 bench gave the
+same intercepts within 0.01 dB at tt and ff_hot_low, while windows starting at 40 to 60 ns moved them
+by up to 0.46 dB. Both benches now run 320 ns and read from 120 ns. The lowest-gain intercept used the
+levels -21, -16 and -11 dBm, every pair of them cubic. The level of -21 dBm was dropped. With both
+changes the figure moved by 0.043 dB at tt and 0.005 dB at ff_hot_low, about the 0.05 dB by which it
+moves with the window's position. The model bench takes the band comparison's transistor gains at 1
+GHz at both V_CTL extremes from the runs at 1 GHz against V_CTL, which are the same runs.
 
 The Norton runs of the model bench were cut from 60 to 45 ns as well, because their IF currents move
 by less than 0.01 dB after 45 ns. That broke the model: cfold rose from 40 to 104 fF at tt and
-model.band_err_db from 0.47 to 1.45 dB (model bench, tt). The folding-node capacitance is fitted
-from the phase of the Norton current against the loaded run's IF voltage, and each phasor is taken
-over a window that ends at the end of its run, so both runs must be equally long. The Norton runs are
-60 ns again.
+model.band_err_db from 0.47 to 1.45 dB (model bench, tt). The folding-node capacitance is fitted from
+the phase of the Norton current against the loaded run's IF voltage, and each phasor is taken over a
+window that ends at the end of its run, so both runs must be equally long. The Norton runs are 60 ns
+again.
 
 | run | figure | before | after |
 |---|---|---|---|
@@ -605,9 +606,8 @@ over a window that ends at the end of its run, so both runs must be equally long
 | model, tt and ff_hot_low | wall time of each corner | 699 and 572 s | 663 and 569 s |
 
 aip3_min moved by 0.02% at tt and 0.2% at ff_hot_low. Every other figure that both runs print is the
-same to the printed digits. The
-model bench now runs eight transistor two-tone runs where it ran four, so its time is about what it
-was: 1241 s of processor time at tt and ff_hot_low before, and 2906 s for all five corners after.
-The wall times are of single-threaded runs, two at a time, on a machine shared with other runs, and
-move by about 15% with its load. Processor time was measured with /usr/bin/time -v on
-`signoff sim`.
+same to the printed digits. The model bench now runs eight transistor two-tone runs where it ran four,
+so its time is about what it was: 1241 s of processor time at tt and ff_hot_low before, and 2906 s for
+all five corners after. The wall times are of single-threaded runs, two at a time, on a machine shared
+with other runs, and move by about 15% with its load. Processor time was measured with /usr/bin/time
+-v on `signoff sim`.
