@@ -110,7 +110,7 @@ datasheet: deps
 # the shortest bench of each block at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ff_hot_high,ss_cold_passive_low,ff_hot_passive_high,ss_hot_high
 crossings: deps
-	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique vamp vstep lotail --corner $(CROSSINGS) -j $(JOBS)
+	signoff sim sweeps/crossings.toml mix gain flat iip3 cmfb startup technique vamp vstep lotail steps startup_low mode_settle triode_mc --corner $(CROSSINGS) -j $(JOBS)
 
 # the gain and technique benches with iref 10% low and high, at the sign-off corners (outside CI)
 IREF_CORNERS := tt,ss_hot,ss_cold,ff_hot_low,ff_cold

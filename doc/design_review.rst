@@ -8,7 +8,9 @@ and specification, about the model and the gain controller. The rows marked V co
 of the first circuit, in which its cells and benches were read and run, and the rows marked P from a
 reading of the plans for the drawn core and the model. The rows marked A come from a review of
 revision A, in which CI was run on a clean clone and further corners and a second mismatch draw were
-simulated, and the rows marked B from a reading of the plan of revision B before it was built. Every
+simulated, and the rows marked B from a reading of the plan of revision B before it was built. The rows
+marked C come from a review of revision B as built (C1 to C9), in which supply steps, a power-up in
+low mode and changes of mode were run, and from a reading of the plan of revision C (C10 to C13). Every
 bench named here is a deck in
 ``benches/`` run by ``signoff run signoff/wanvgm.toml``. The figures without a row of the
 specification are printed as stretch rows of the same configuration.
@@ -277,8 +279,8 @@ specification are printed as stretch rows of the same configuration.
      - Major
      - The model bench fits aip3 at both V_CTL extremes, vos and idd from block runs at the corner of its
        run and writes them into the card.
-     - Row ``iip3_err`` (model bench, model IIP3 against the transistors' with the same two tones, within
-       1 dB) at every corner; fitted vos and idd printed.
+     - Stretch row ``iip3_fit_err`` (model bench, the residual at the fit point) and row ``iip3_err`` at
+       the points where nothing is fitted (see C2), at every corner; fitted vos and idd printed.
    * - A5
      - A faster vcg drive could let a V_CTL step outrun the replica-mirror follower and cut the quad off.
      - Serious
@@ -315,6 +317,108 @@ specification are printed as stretch rows of the same configuration.
      - Serious
      - See A5.
      - vstep bench at every corner.
+
+   * - C1
+     - The phase-margin reading folded the start phase of the loop gain into (-180, 180] and returned
+       180 deg plus the phase at the crossing without bound, so a loop of the wrong sign read as a large
+       margin (the test's two-pole loop 31.8 deg, its negative 211.8 deg). The lotail deck repeated the fold.
+     - Serious
+     - ``meas/margin.py`` refuses a loop gain whose phase at the lowest swept frequency lies outside
+       +-90 deg. The lotail deck writes its two Tian runs and ``meas.post lotail`` reads them through the
+       same code as the other loops.
+     - ``tests/test_margin.py``: the negated two-pole loop, a loop starting near 180 deg and a start
+       2 deg past -90 deg must fail, beside the known answers; rows ``cmfb_pm``, ``vamp_pm``,
+       ``follower_rep_pm``, ``follower_fix_pm`` and ``lotail_pm`` at every corner.
+   * - C2
+     - The model's aip3 at maximum V_CTL was trimmed until the model's two-tone reading equalled the
+       transistors', and ``iip3_err`` compared the two at that same point (0.002 dB).
+     - Major
+     - The model bench runs the transistors and the model at two points where nothing is fitted: high
+       mode at V_CTL 0.14 V, 50 mV below the lowest clamp, and low mode at maximum V_CTL, tones at 1.00
+       and 1.01 GHz. The fit point's residual is the stretch row ``iip3_fit_err``.
+     - Row ``iip3_err`` (model bench) at every corner, its text naming both points.
+   * - C3
+     - The readings behind the binding rows had no tests: dropping ``key=max`` in the flatness
+       deviation, writing span as hh - hl or dropping the factor 2 in lofold passed unnoticed.
+     - Major
+     - Known-answer tests on synthetic waveform files, with the worst picked in both orders and missing
+       or garbled inputs that must fail. ``stimulus()`` names the values that each reading needs.
+     - ``tests/test_readings.py`` (gain with span and overlap, mix, flat's ``dev_db`` and ``band_min``,
+       power, lofold) and the cmfb tests in ``tests/test_loops.py`` (worst of the twelve cases).
+   * - C4
+     - The CMFB bench held the quad gates through an ideal 400 Ohm never derived from the LO buffer, and
+       the technique bench's quad hold put the folding nodes away from their running-LO voltage.
+     - Major
+     - The balanced cases of the cmfb bench drive the quad gates from the real LO buffer, its inputs idle
+       through 50 Ohm, and ``cmfb_pm`` is read from them; the held cases are printed as ``pm_held``. The
+       technique and triode_mc benches hold the quad gates at vlob +-0.235 V, which puts the folding
+       nodes within about 10 mV of their running-LO average at every corner. The hold of +-0.2 V had put
+       them 14 to 32 mV below it, not above it, so the old margin read about 1 mV low.
+     - Row ``cmfb_pm`` and stretch row ``pm_held`` (cmfb bench); rows ``triode_margin`` and
+       ``triode_margin_mc``, at every corner.
+   * - C5
+     - The README and the datasheet named a run that had ended SIGNOFF FAIL and described pending rows
+       that no longer existed.
+     - Minor
+     - Both are regenerated from one clean-clone run of ``.ci/run`` on the final revision, which they name,
+       and describe ``signoff/pending`` as it stands.
+     - The README's results table and the datasheet's generated tables.
+   * - C6
+     - A 40 mV supply step with 2 ns edges at maximum V_CTL, LO running, moved the IF common mode by up to
+       0.52 V and the quad current to 0.66 to 1.40 of its DC value for several hundred ns, because M1's
+       gates are held by the RF coupling capacitors while the replica and the clamp sat on vrfb.
+     - Serious
+     - Two 2 kOhm res_high_po from g1 and g2 to a new OTA port vgc, drawn in the OTA. The replica and the
+       whole clamp stack take their gates from vgc, so they see M1's own gate common mode.
+     - steps bench: rows ``step_quad`` (0.85 to 1.15), ``step_cm`` (at most 200 mV) and ``step_settle``
+       (at most 150 ns), supply and ground each way, at every corner.
+   * - C7
+     - The clamp's one-finger replica and the V_CTL amplifier added about 3 mV sigma to the triode
+       margin, so a part at -3 sigma at ff_cold sat near the saturation edge.
+     - Major
+     - The clamp stack is four top fingers over 28. Longer folding sources in the amplifier were tried
+       twice and not kept (design notes, clamp stack over mismatch).
+     - Row ``triode_margin_mc`` (triode_mc bench, 30 fixed-seed samples at every corner, mean less
+       3 sigma at least 0, against a probe of M1's full size); row ``triode_margin`` unchanged.
+   * - C8
+     - In high mode the low-mode branches had no DC path, and after a power-up in low mode C_lo charged
+       only through the 48 kOhm at ys (1.46 us at ss_cold to reach 0.5 dB of the final gain).
+     - Major
+     - About 100 kOhm of res_high_po from each switch drain to vdd, which costs 0.034 dB of high-mode gain.
+     - Rows ``startup_low`` (at most 2000 ns) and ``mode_settle`` (at most 150 ns, each way, gain within
+       0.5 dB and common mode within 10 mV), stretch row ``mode_cm``, at every corner.
+   * - C9
+     - vsd_track sampled only 0.04 and 0.1 V, where the error is below 1 mV, and its text said "below the
+       clamp", while near the clamp V_SD sits n U_T ln 2 below V_CTL.
+     - Minor
+     - No change of circuit. The row's text names its two points, and the technique bench also reads
+       V_SD 60 mV below each corner's own clamp in the same run.
+     - Row ``vsd_track``; stretch row ``vsd_track_clamp`` at every corner.
+   * - C10
+     - A capacitor from vlg to vdd raised the common-mode peak of a supply step and slowed the CMFB loop.
+     - Major
+     - No capacitor on vlg.
+     - Row ``step_cm``; ``cmfb_pm``, ``startup`` and ``startup_low`` at every corner.
+   * - C11
+     - A copy of M1's gate RC held to vss would move the replica against M1 for a step of the chip ground.
+     - Serious
+     - The replica and clamp gates take M1's own gate common mode through two equal resistors (C6).
+     - steps bench with the chip ground stepped each way against the sources' return.
+   * - C12
+     - With the gates matched, the sinks still trailed the OTA through the replica-mirror follower, so
+       the quad current dipped about 10% at the edge.
+     - Serious
+     - The replica follower runs at 100 uA with 1 pF of compensation (was 50 uA and 5 pF), and the fixed
+       sinks shrink from 21 to 17 units so that I_Q/2 stays 2.5 mA.
+     - Rows ``step_quad``, ``step_cm`` and ``step_settle``; ``follower_rep_pm``, ``follower_fix_pm`` and
+       stretch rows ``follower_rep_step`` and ``follower_fix_step``, at every corner.
+   * - C13
+     - The new runs add processor time that a machine of two cores does not have.
+     - Major
+     - The triode-margin spread comes from operating points. The offset, gain and flat benches run at
+       10 ps steps, the two-tone runs last 320 ns and read from 120 ns, and the new transients run at
+       10 or 20 ps, each shown not to move its figures beyond their noise (design notes).
+     - ``.ci/run`` prints the processor time of the whole run and of each configuration's sign-off.
 
 The review of revision A also left notes that are not faults. Each was acted on as follows.
 
