@@ -734,3 +734,57 @@ so its time is about what it was: 1241 s of processor time at tt and ff_hot_low 
 all five corners after. The wall times are of single-threaded runs, two at a time, on a machine shared
 with other runs, and move by about 15% with its load. Processor time was measured with /usr/bin/time
 -v on `signoff sim`.
+
+## Step margins after the larger clamp stack
+
+The supply and ground steps and the clamp over mismatch were designed apart and then joined. With
+both, the clamp stack of four top fingers over 28 and its lvt drain holder hang on vgc, and their
+gate capacitance (about 0.9 pF, an estimate from the drawn areas) slows vgc against M1's gates at a
+2 ns edge. The worst quad current over its DC value at a step rose from 1.092 to 1.115 (ss_cold) and
+the worst common-mode excursion from 134 to 174 mV (ss_hot), against the limits of 1.15 and 200 mV.
+Settling stayed at 40 ns (steps bench, five corners, extracted core, both versions). Both rows are
+met, and no change was made for it. A smaller pair of gate resistors is the lever if the margin is
+needed, at the cost of a higher input corner and noise.
+
+## Common-mode loop with the LO buffer on the quad
+
+The cmfb bench held the quad gates through an ideal source behind 400 Ohm in every case. The balanced
+cases now drive the quad gates from the LO buffer itself, linked to the core for those cases only and
+with its inputs idle through 50 Ohm, and the row's margin is read from them. At tt the balanced margin
+is 93.7 deg and the held one 96.8 deg (cmfb bench, extracted core). No circuit change was needed.
+
+## Processor time of the offset, gain and flat benches
+
+The offset bench ran its 430 ns at 5 ps steps, about 47 s of one core a sample and 4,470 s over its
+90 samples. At 10 ps steps four samples at ss_cold read every offset within 0.01 mV and every drift
+within 0.002 mV of the 5 ps run, in 26 s a sample (offset bench, `--samples 4`, extracted core). The
+gain and flat benches run at 10 ps steps too. At ss_cold the gains moved by at most 0.01 dB (gain)
+and 0.02 dB (flat, at 2 GHz), the slowest quad gate edge by 0.7 ps, and the two benches took 65 s
+instead of 88 s of one core.
+
+## Crossings of revision C
+
+`make crossings` ran the mix, gain, flat, iip3, cmfb, startup, technique, vamp, vstep, lotail, steps,
+startup_low, mode_settle and triode_mc benches at the four crossings (ff_hot_high, ss_cold_passive_low,
+ff_hot_passive_high, ss_hot_high) on the merged revision C, with the OTA and the quad extracted. Every
+row that gates CI was met there. The worst of each new row and of the binding rows:
+
+| row | worst at the crossings | limit |
+|---|---|---|
+| gain_1g | 15.18 dB (ff_hot_high) | at least 12 dB |
+| gain_band | 15.01 dB (ss_hot_high) | at least 12 dB |
+| span, overlap | 22.48 dB, 10.18 dB (ss_cold_passive_low) | at least 14 dB, 1 dB |
+| flat | 1.00 dB (ss_hot_high) | at most 3 dB |
+| iip3 | +1.76 dBm (ss_cold_passive_low) | at least -2 dBm |
+| cmfb_pm | 87.8 deg (ss_cold_passive_low) | at least 50 deg |
+| startup | 1213 ns (ff_hot_passive_high) | at most 2000 ns |
+| triode_margin | 33 to 57 mV | 10 to 60 mV |
+| step_quad | 1.098 (ss_hot_high) | 0.85 to 1.15 |
+| step_cm | 181 mV (ss_hot_high) | at most 200 mV |
+| step_settle | 51 ns (ff_hot_passive_high) | at most 150 ns |
+| startup_low | 718 ns (ss_hot_high) | at most 2000 ns |
+| mode_settle | 15.5 ns (ff_hot_high) | at most 150 ns |
+| triode_margin_mc | 26.3 mV, mean less 3 sigma (ss_cold_passive_low) | at least 0 |
+
+The stretch row cm_ripple read 73.3 mV at ff_hot_passive_high against its 70 mV budget (69.5 mV on
+revision B). It is met at the five sign-off corners and is listed in signoff/pending for that crossing.
