@@ -14,6 +14,12 @@ nfet quad whose own current is fixed: the folding sinks carry the quad current p
 current, which a replica biased at the same V_CTL provides. The quad current, the IF common mode and
 the IF DC offset therefore stay put as you move the gain.
 
+The replica and the clamp take their gate bias from the midpoint of the input gates (vgc, two 2 kOhm
+resistors in the OTA), so they see the input devices' own gate voltage when the supply or the chip
+ground steps, and the replica mirror's follower is fast enough for the sinks to keep up with the OTA
+current at a 2 ns edge. In high mode the low-mode branches are held at vdd through about 100 kOhm, so
+a change of mode and a power-up in low mode start from a defined state.
+
 ```
  vdd ─┬─────────────────────────────┬───────────────────────────────────┐
       │                             │                                   │
@@ -26,7 +32,7 @@ the IF DC offset therefore stay put as you move the gain.
       │    lpk  series L, Q = 8     │
       │         │ fp, fn ───────────┤
       │    sink  I_Q/2 + 8 I_rep ◄── repfollow (vbr), fixfollow (vbq)
- vss ─┴─── bias: iref mirrors, replica of M1 and M3 on vcg, V_RFB (hvt diode), V_LOB, V_CM
+ vss ─┴─── bias: iref mirrors, replica of M1 and M3 on vcg and vgc, V_RFB (hvt diode), V_LOB, V_CM
 ```
 
 The OTA and the quad are drawn in Magic and the whole mixer simulates their extraction. The other
@@ -178,6 +184,7 @@ Other targets:
 | `make datasheet` | the datasheet's tables, from the last sign-off runs of the mixer and the drawn core |
 | `make model` | the Verilog-A model compiled into `build/wanvgm.osdi` |
 | `make model-card`, `make surface`, `make tables` | the tt model card from the model bench, the model's gain surface, and the controller's tables from it (each committed) |
+| `make model-cards RUN=build/signoff/wanvgm` | the model cards of the five sign-off corners, `model/wanvgm_CORNER.model`, from the model bench of one sign-off run (committed) |
 | `make flattening` | the model's gain over the band before and after the table's flattening, recorded in `doc/records/flattening_tt.csv` |
 | `make logic`, `make logic-test` | the controller in Icarus, its tests against the Python mirror, and the reset test |
 | `make flow` | the controller through the stock OpenROAD flow, work folders in `build/flow/` |
@@ -220,9 +227,9 @@ input, so a 10 kOhm driver moves the gain by at most 0.056 dB (gain bench, ctl_d
 | `cells/` | one subcircuit per block, with the reason for each device size beside it; `wanvgm.spice` holds only instances |
 | `layout/` | one Magic script per drawn cell (ota, quad), which places the kit's device generators and wires them, and the finger merger for the extraction |
 | `benches/` | ngspice decks, one per bench, the shared stimulus file and the core netlist for held-LO runs |
-| `meas/` | Python measurements that a meas line cannot make: Fourier over whole periods, the IIP3 fit, Tian's loop gain and the phase margin |
+| `meas/` | Python measurements that a meas line cannot make: Fourier over whole periods, the IIP3 fit, Tian's loop gain and the phase margin (every loop bench, lotail too, is read through the same code) |
 | `tests/` | pytest tests of `meas/`, of the finger merger, of the table generator, the controller, the logic bench's parsing and the datasheet's table generator, a test that holds `benches/core.spice` to the top cell, inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `model/` | the Verilog-A model, its bench with the block-run decks and fits, the tt card, the gain surface, and the table generator |
+| `model/` | the Verilog-A model, its bench with the block-run decks and fits, the card of each sign-off corner, the gain surface, and the table generator |
 | `logic/` | the gain controller, its generated tables, its logic bench and the reset test |
 | `flow/` | the OpenROAD flow of the controller: configuration, constraints and the script that prints its figures |
 | `signoff/` | the configurations of the whole mixer and of the drawn core, their locked limits and the pending list |
