@@ -376,6 +376,18 @@ proc cap_bars {x y flip way reach_top reach_bottom} {
 }
 
 # Mirror a horizontal range onto the side given by sx
+# Place a gate resistor beside its gate spine, outer end to the spine and inner end to the centre
+proc gate_resistor {cell name sx gx1 gx2 half y} {
+    set x [expr {$sx * ((abs($gx1) + abs($gx2)) / 2.0 - $half - 0.04)}]
+    place $cell $name $x $y 90
+    set outer [expr {$x + $sx * ($half + 0.4)}]
+    set tip [expr {$x + $sx * ($half + 1.6)}]
+    via via1 $outer [expr {$y - 0.16}] $tip [expr {$y + 0.16}]
+    rect metal2 $tip [expr {$y - 0.3}] $gx1 [expr {$y + 0.3}]
+    via via2 $gx1 [expr {$y - 0.3}] $gx2 [expr {$y + 0.3}]
+    rect metal1 [expr {$x - $sx * ($half + 1.0)}] [expr {$y - 0.2}] 0 [expr {$y + 0.2}]
+}
+
 proc at {sx range} {
     list [expr {$sx * [lindex $range 0]}] [expr {$sx * [lindex $range 1]}]
 }
@@ -414,24 +426,10 @@ foreach sx {-1 1} suffix {1 2} {
     tag $gate metal3 $gx1 8.0 $gx2 8.6
 
     # place the gate bias resistor along the top edge, its inner end on vrfb
-    set bias_x [expr {$sx * ((abs($gx1) + abs($gx2)) / 2.0 - $bias_half - 0.04)}]
-    place $bias_cell rb$suffix $bias_x $bias_y 90
-    set outer [expr {$bias_x + $sx * ($bias_half + 0.4)}]
-    set tip [expr {$bias_x + $sx * ($bias_half + 1.6)}]
-    via via1 $outer [expr {$bias_y - 0.16}] $tip [expr {$bias_y + 0.16}]
-    rect metal2 $tip [expr {$bias_y - 0.3}] $gx1 [expr {$bias_y + 0.3}]
-    via via2 $gx1 [expr {$bias_y - 0.3}] $gx2 [expr {$bias_y + 0.3}]
-    rect metal1 [expr {$bias_x - $sx * ($bias_half + 1.0)}] [expr {$bias_y - 0.2}] 0 [expr {$bias_y + 0.2}]
+    gate_resistor $bias_cell rb$suffix $sx $gx1 $gx2 $bias_half $bias_y
 
     # place the gate common-mode resistor above it, its inner end on vgc
-    set common_x [expr {$sx * ((abs($gx1) + abs($gx2)) / 2.0 - $common_half - 0.04)}]
-    place $common_cell rg$suffix $common_x $common_y 90
-    set outer [expr {$common_x + $sx * ($common_half + 0.4)}]
-    set tip [expr {$common_x + $sx * ($common_half + 1.6)}]
-    via via1 $outer [expr {$common_y - 0.16}] $tip [expr {$common_y + 0.16}]
-    rect metal2 $tip [expr {$common_y - 0.3}] $gx1 [expr {$common_y + 0.3}]
-    via via2 $gx1 [expr {$common_y - 0.3}] $gx2 [expr {$common_y + 0.3}]
-    rect metal1 [expr {$common_x - $sx * ($common_half + 1.0)}] [expr {$common_y - 0.2}] 0 [expr {$common_y + 0.2}]
+    gate_resistor $common_cell rg$suffix $sx $gx1 $gx2 $common_half $common_y
 
     # place the cascode gate feed resistor below the rows, its lower end on vcg
     lassign [at $sx $feed_spine] fx1 fx2
