@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from meas.intercept import IM3_SLOPE, iip3_dbm
-from meas.post import FLAT_POINTS_GHZ, IF_PERIODS, IF_POINTS_PER_PERIOD, report
+from meas.post import FLAT_POINTS_GHZ, IF_PERIODS, IF_POINTS_PER_PERIOD, TWO_TONE_SETTLE, report, spectral, stimulus
 from meas.waves import MeasureError, average, read_table, tone
 
 from . import fit
 from . import tables as generator
 from .surface import as_recorded, surface
 from .runs import (OSDI, ROOT, TRANSISTOR_DUT, RunError, Workspace, format_list, gain_runs, model_dut, nominal_run,
-                   range_points, stimulus_value, two_tone_runs)
+                   TWO_TONE_STOP, range_points, stimulus_value, two_tone_runs)
 
 # V_CTL points in sixtieths of the range, the compared ones denser at the bottom where the gain moves fastest
 OTA_SIXTIETHS = tuple(range(0, 61, 5))
@@ -31,6 +31,10 @@ TWO_TONE_MIN = (-16, -11)
 # more than the amplifier's selection width, and low mode at maximum V_CTL
 CHECK_VCTL = 0.14
 CHECK_LEVELS = {"mid": (-22, -17), "low_mode": (-27, -22)}
+
+# folding-current tones of the IF two-tone block run, amplitude per side, near the IF swing of the
+# whole mixer at its two-tone levels at maximum V_CTL
+IF_CUBIC_AMPLITUDES = (0.2e-3, 0.4e-3)
 
 CONV_AMPLITUDE = 0.1e-3
 NORTON_POINTS_GHZ = (0.2, 0.7, 1.4, 2.0)
@@ -136,6 +140,9 @@ def block_runs(workspace, extremes, band_hz, vdd):
     workspace.run(deck, ["ifload_hi.txt", "ifload_lo.txt"])
     found["ifload"] = {mode: complex_columns(workspace.folder / f"ifload_{mode}.txt", 1, 2)[1][0] for mode in ("hi", "lo")}
 
+    # two folding-current tones with the IF loaded, for the IF cubic
+    found["if_cubic"] = if_cubic_run(workspace, vdd)
+
     # whole mixer with the RF idle, for the offset and the supply current
     found["nominal"] = nominal_run(workspace, "nominal_mixer", TRANSISTOR_DUT)
 
@@ -146,6 +153,58 @@ def block_runs(workspace, extremes, band_hz, vdd):
     found["two_tone"] = {value: [level for (_, vctl, _), level in zip(fitted, levels) if vctl == value] for value in extremes}
     found["two_tone_check"] = split_checks(checks, levels[len(fitted):])
     return found
+
+
+def if_cubic_run(workspace, vdd):
+    """Per mode, the IF tones, their phasors and the drive of each run of the IF block, and f_LO."""
+    lines, outputs, cases = [], [], []
+    for mode in ("hi", "lo"):
+        for index, amplitude in enumerate(IF_CUBIC_AMPLITUDES):
+            stem = f"ifcubic_{mode}_{index}"
+            lines += [
+                f"alterparam a_inj={amplitude:g}",
+                "reset",
+                f"alter vhi dc = {vdd if mode == 'hi' else 0:g}",
+                f"tran 5p {TWO_TONE_STOP:g}",
+                f"wrdata {stem}.txt v(ifp) v(ifn)",
+                f'echo "f_rf $&f_rf" > {stem}.stim',
+                f'echo "f_lo $&f_lo" >> {stem}.stim',
+                "destroy all",
+            ]
+            outputs += [f"{stem}.txt", f"{stem}.stim"]
+            cases.append((mode, stem, amplitude))
+    deck = workspace.deck("ifcubic.sp", "ifcubic.sp", RUNS="\n".join(lines))
+    workspace.run(deck, outputs)
+    found = {"hi": [], "lo": []}
+    for mode, stem, amplitude in cases:
+        stim = stimulus(workspace.folder / f"{stem}.stim")
+        found[mode].append((*if_phasors(workspace.folder / f"{stem}.txt", stim), amplitude))
+    return found, stim["f_lo"]
+
+
+def if_phasors(path, stim):
+    """IF frequencies a and b of the two tones of one IF two-tone run, and the phasors of the tones and of
+    the products at 2a - b and 2b - a."""
+    wave = read_table(path)
+    if missing := [key for key in ("f_rf", "f_lo") if key not in stim] + [
+            key for key in ("v(ifp)", "v(ifn)") if key not in wave]:
+        raise MeasureError(f"{Path(path).name}: no {', '.join(missing)}")
+    first, second = stim["f_lo"] - stim["f_rf"], stim["f_lo"] - stim["f_rf"] - 10e6
+    time, stop = wave["time"], wave["time"][-1]
+    if stop - time[0] < TWO_TONE_SETTLE + 200e-9 - 1e-12:
+        raise MeasureError(f"{Path(path).name}: the run is shorter than its settling and the 200 ns window")
+    value = wave["v(ifp)"] - wave["v(ifn)"]
+    frequencies = (first, second, 2 * first - second, 2 * second - first)
+    return first, second, {frequency: spectral(time, value, frequency, stop, 200e-9) for frequency in frequencies}
+
+
+def if_levels(first, second, phasors, amplitude):
+    """(20 log10 of the drive, IF tone dBV, IF IM3 dBV) of one IF two-tone run, the worst side of each."""
+    tones = [abs(phasors[first]), abs(phasors[second])]
+    products = [abs(phasors[2 * first - second]), abs(phasors[2 * second - first])]
+    if min(tones) <= 0 or max(products) <= 0:
+        raise MeasureError("an IF two-tone run without its tones or products")
+    return 20 * math.log10(amplitude), 20 * math.log10(min(tones)), 20 * math.log10(max(products))
 
 
 def two_tone_cases(extremes):
@@ -181,16 +240,29 @@ def intercepts(data, extremes):
 
 
 def trim_intercepts(workspace, parameters, transistor_iip3, extremes, vdd):
-    """Scale aip3 at each V_CTL extreme so that the model's two-tone reading equals the transistors'.
+    """Fit the input law so that the model's two-tone reading at each V_CTL extreme equals the transistors'.
 
-    The IF load and the RF response pass the IM3 products and the tones unequally, so the model's
-    reading sits a fixed step below the intercept of its cubic term (0.44 dB at maximum V_CTL in the
-    model bench at tt). One model run at the levels of the transistors' run measures that step."""
+    The first model run has its input term off and reads the rest of the model's third order (the IF
+    load and how the RF response and the IF load pass the products). The law is fitted through what
+    is left of the transistors' intercepts, and two more runs take the rest again with the law in
+    place, because the IF load and the RF response pass the two shares with unequal phases."""
     cases = two_tone_cases(extremes)
-    levels = two_tone_runs(workspace, "two_tone_trial", cases, model_dut(parameters), vdd, osdi=True, view="model")
-    for end, value in zip(("min", "max"), extremes):
-        reading, _ = iip3_dbm([level for (_, vctl, _), level in zip(cases, levels) if vctl == value])
-        parameters[f"aip3_{end}"] *= 10 ** ((transistor_iip3[value][0] - reading) / 20)
+    vsd = [float(fit.vsd_of(value, parameters)) for value in extremes]
+    targets = [fit.intercept_volts(transistor_iip3[value][0]) for value in extremes]
+    signs = None
+    for trial in range(3):
+        levels = two_tone_runs(workspace, f"two_tone_trial{trial}", cases, model_dut(parameters), vdd, osdi=True,
+                               view="model")
+        readings = []
+        for value in extremes:
+            reading, _ = iip3_dbm([level for (_, vctl, _), level in zip(cases, levels) if vctl == value])
+            readings.append(fit.intercept_volts(reading))
+        if signs is None:
+            law, signs = fit.fit_intercept_law(vsd, [1 / reading**2 for reading in readings], targets, parameters)
+        else:
+            law = fit.retrim(vsd, signs, readings, targets, parameters)
+        parameters.update(law)
+    return signs
 
 
 def parameters_of(data, transistor_iip3, extremes, band_hz):
@@ -234,9 +306,18 @@ def parameters_of(data, transistor_iip3, extremes, band_hz):
     quality["conv_fit_db"] = conversion.pop("conv_fit_db")
     parameters.update(conversion)
 
-    # cubic term at each V_CTL extreme, to be trimmed against the model's own reading, offset and supply current
-    for end, value in zip(("min", "max"), extremes):
-        parameters[f"aip3_{end}"] = fit.intercept_volts(transistor_iip3[value][0])
+    # IF cubic from its block runs in both modes, with the input term off until it is trimmed
+    runs, f_lo = data["if_cubic"]
+    for mode in ("hi", "lo"):
+        try:
+            _, quality[f"im3_slope_if_{mode}"] = iip3_dbm([if_levels(*run) for run in runs[mode]])
+        except MeasureError as error:
+            raise fit.FitError(f"IF two-tone block run, {mode} mode: {error}") from None
+    parameters.update(fit.if_conductances({mode: [run[:3] for run in runs[mode]] for mode in runs},
+                                          fit.if_impedance(parameters, f_lo)))
+    parameters.update(kcas=0.0, aedge=fit.NO_EDGE)
+
+    # offset and supply current
     offset, current, vctl, f_lo = data["nominal"]
     if abs(vctl - extremes[1]) > 1e-9:
         raise fit.FitError(f"the nominal run is at V_CTL {vctl:g} V, not at the maximum {extremes[1]:g} V")
@@ -320,7 +401,7 @@ def main():
         data = block_runs(workspace, extremes, band_hz, vdd)
         transistor_iip3 = intercepts(data, extremes)
         parameters, quality = parameters_of(data, transistor_iip3, extremes, band_hz)
-        trim_intercepts(workspace, parameters, transistor_iip3, extremes, vdd)
+        signs = trim_intercepts(workspace, parameters, transistor_iip3, extremes, vdd)
         write_parameters(folder / f"wanvgm_{corner}.model", corner, parameters)
         dut = model_dut(parameters)
 
@@ -339,7 +420,7 @@ def main():
         model_iip3 = iip3_dbm(model_levels[:len(fitted)])
         reference, slope = transistor_iip3[extremes[1]]
         bound = slope > IM3_SLOPE[1]
-        print(f"IIP3 at maximum gain, the fit point of aip3_max: model {model_iip3[0]:.2f} dBm against the transistors' "
+        print(f"IIP3 at maximum gain, a fit point of the input law: model {model_iip3[0]:.2f} dBm against the transistors' "
               f"{'lower bound' if bound else 'intercept'} {reference:.2f} dBm (IM3 {slope:.2f} dB per dB)", file=sys.stderr)
         check_figures = {}
         for name, levels in split_checks(checks, model_levels[len(fitted):]).items():
@@ -405,8 +486,14 @@ def main():
         "iip3_transistors_dbm": reference,
         "im3_slope_transistors": slope,
         "iip3_bound": int(bound),
-        "aip3_min_v": parameters["aip3_min"],
-        "aip3_max_v": parameters["aip3_max"],
+        "aip3_min_v": float(fit.input_intercept(fit.vsd_of(extremes[0], parameters), parameters)),
+        "aip3_max_v": float(fit.input_intercept(fit.vsd_of(extremes[1], parameters), parameters)),
+        "kcas": parameters["kcas"],
+        "aedge_v": parameters["aedge"],
+        "gif3_ua_v3": parameters["gif3"] * 1e6,
+        "glo3_ua_v3": parameters["glo3"] * 1e6,
+        "input_sign_min": signs[0],
+        "input_sign_max": signs[1],
         "vos_mv": parameters["vos"] * 1e3,
         "idd_ma": parameters["idd"] * 1e3,
         "table_err_db": table_error,

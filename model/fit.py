@@ -257,6 +257,121 @@ def intercept_volts(iip3_dbm):
     return math.sqrt(2 * 100 * 1e-3 * 10 ** (iip3_dbm / 10))
 
 
+def cascode_ratio(vsd, vov, nut):
+    """a3 / a1 per side, in 1/V^2 of gate voltage, of a square-law triode device whose V_SD its cascode
+    moves by n U_T ln(I / I0)."""
+    vsd = np.asarray(vsd, dtype=float)
+    span = 2 * vov - vsd
+    drain = 2 * nut**2 + 2 * nut * vsd + vsd**2
+    denominator = 2 * nut * (vov - vsd) + vsd * span
+    share = (12 * vov * nut**4 + 24 * vov * nut**3 * vsd + 30 * vov * nut**2 * vsd**2 + 16 * vov * nut * vsd**3
+             + 4 * vov * vsd**4 - 6 * nut**3 * vsd**2 - 12 * nut**2 * vsd**3 - 7 * nut * vsd**4 - 2 * vsd**5)
+    return 2 * (vsd**2 * denominator**2 - 3 * vsd * span * drain * denominator + span * share) / (3 * denominator**4)
+
+
+def triode_margin(vsd, vov):
+    """V_ov - V_SD, held above zero by a smooth floor of 10 mV, as in the model."""
+    return 0.01 * np.log1p(np.exp((vov - np.asarray(vsd, dtype=float)) / 0.01))
+
+
+def cubic_terms(vsd, parameters):
+    """The two shares of the model's signed 1 / aip3^2 before their scales: the cascode's, which
+    expands, with kcas = 1, and the triode edge's, which compresses, with aedge = 1."""
+    ratio = cascode_ratio(vsd, parameters["vov"], parameters["nut"])
+    cascode = -3 * parameters["kin"] ** 2 * np.sqrt(ratio**2 + 1e-6) / 16
+    return cascode, 1 / triode_margin(vsd, parameters["vov"]) ** 2
+
+
+def input_share(vsd, parameters):
+    """The model's input cubic at V_SD as a signed 1 / aip3^2 in 1/V^2, positive where it compresses."""
+    cascode, edge = cubic_terms(vsd, parameters)
+    return parameters["kcas"] * cascode + edge / parameters["aedge"] ** 2
+
+
+def input_intercept(vsd, parameters):
+    """The model's input intercept, peak differential pin voltage per tone, at V_SD."""
+    return 1 / np.sqrt(np.abs(input_share(vsd, parameters)))
+
+
+# an edge share this small stands for none
+NO_EDGE = 1e6
+
+
+def law_through(vsd, shares, parameters):
+    """kcas and the edge share through signed input shares at two V_SD points, and how far below zero
+    the scales had to be held."""
+    rows = np.array([cubic_terms(point, parameters) for point in vsd], dtype=float)
+    wanted = np.asarray(shares, dtype=float)
+    if not np.all(np.isfinite(wanted)) or not np.all(np.isfinite(rows)) or abs(np.linalg.det(rows)) < 1e-12:
+        raise FitError(f"input shares {list(shares)} at V_SD {list(vsd)} V have no law")
+    scales = np.linalg.solve(rows, wanted)
+    clipped = np.maximum(scales, 0)
+    edge = float(1 / math.sqrt(clipped[1])) if clipped[1] > 1 / NO_EDGE**2 else NO_EDGE
+    return {"kcas": float(clipped[0]), "aedge": edge}, float(np.sum(clipped - scales))
+
+
+def fit_intercept_law(vsd, rest, targets, parameters):
+    """Input law whose shares, added to the rest of the model's third order, give the target intercepts.
+
+    rest holds, at each point, the signed 1 / A^2 that the model reads with its input term off, and
+    targets the transistors' intercepts in volts. Their readings give no sign, so each total may
+    compress or expand. The law with both scales positive is kept, and of two such laws the one with
+    the smaller input shares. Without one, the law least held at zero is kept."""
+    found = []
+    for signs in ((1, 1), (1, -1), (-1, 1), (-1, -1)):
+        shares = [sign / target**2 - other for sign, target, other in zip(signs, targets, rest)]
+        law, held = law_through(vsd, shares, parameters)
+        found.append((held > 0, held, float(np.sum(np.abs(shares))), signs, law))
+    _, _, _, signs, law = min(found, key=lambda item: item[:3])
+    return law, signs
+
+
+def retrim(vsd, signs, readings, targets, parameters):
+    """Input law after a model run with the law in place: the rest is taken again from each reading
+    with the sign chosen before, so that the next reading lands on the target."""
+    shares = []
+    for point, sign, reading, target in zip(vsd, signs, readings, targets):
+        rest = sign / reading**2 - float(input_share(point, parameters))
+        shares.append(sign / target**2 - rest)
+    return law_through(vsd, shares, parameters)[0]
+
+
+def if_conductances(runs, impedance):
+    """gif3 and glo3 of the model's IF load from the IF two-tone block runs in each mode.
+
+    runs[mode] holds, per drive, the IF frequencies a and b of the two tones and the phasors
+    {frequency: volts} of the tones and of the products at 2a - b and 2b - a. impedance(frequency,
+    mode) is the model's loaded IF impedance. A cubic conductance g3 across it gives
+    V(2a - b) = -(3/4) g3 Z(2a - b) V(a)^2 conj(V(b)), so g3 is the mean over drives and both products
+    of the part of that ratio in phase with it."""
+    found = {}
+    for mode in ("hi", "lo"):
+        values = []
+        for first, second, phasors in runs.get(mode, []):
+            for tone, other in ((first, second), (second, first)):
+                product = 2 * tone - other
+                if any(frequency not in phasors for frequency in (tone, other, product)):
+                    raise FitError(f"IF block run, {mode} mode: no phasor at {product:.6g} Hz")
+                ratio = phasors[product] / (-0.75 * impedance(product, mode) * phasors[tone] ** 2 * np.conj(phasors[other]))
+                values.append(ratio.real)
+        if not values or not np.all(np.isfinite(values)):
+            raise FitError(f"IF block run, {mode} mode: no cubic conductance")
+        found[mode] = float(np.mean(values))
+    return {"gif3": found["hi"], "glo3": found["lo"] - found["hi"]}
+
+
+def if_impedance(parameters, f_lo):
+    """The model's loaded IF impedance against frequency and mode, with the next stage."""
+    def impedance(frequency, mode):
+        omega = 2 * math.pi * frequency
+        admittance = 1 / parameters["rif"] + 1 / R_NEXT + 1j * omega * C_NEXT + 4 * f_lo * parameters["cfold_max"]
+        if mode == "hi":
+            return 1 / (admittance + 1j * omega * parameters["cif_hi"])
+        branch = 1 / (parameters["rlo"] + 1 / (1j * omega * parameters["clo"]))
+        return 1 / (admittance + 1j * omega * parameters["cif_lo"] + branch)
+    return impedance
+
+
 def fit_offset(offset, parameters, f_lo):
     """IF offset behind the model's load, from the DC offset of a run with the next stage and the LO
     running at maximum V_CTL, where the commutated folding nodes load the IF by 4 f_LO cfold_max."""

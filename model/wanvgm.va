@@ -47,10 +47,15 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
     parameter real clo = 10e-12 from (0:inf);
     parameter real vcm_drop = 0.65;
 
-    // intercept per tone (peak differential pin voltage) at the V_CTL extremes, and the IF offset
-    // behind the IF load
-    parameter real aip3_min = 0.27 from (0:inf);
-    parameter real aip3_max = 0.27 from (0:inf);
+    // input cubic: the cascode's expanding share scaled by kcas, and the triode edge's compressing
+    // intercept per volt of margin (peak differential pin voltage per tone)
+    parameter real kcas = 0 from [0:inf);
+    parameter real aedge = 1e6 from (0:inf);
+
+    // cubic conductance of the IF load in high mode, and what the low-mode branches add to it, with
+    // the IF offset behind the IF load
+    parameter real gif3 = 0;
+    parameter real glo3 = 0;
     parameter real vos = 0.0;
 
     // pins
@@ -68,7 +73,7 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
         end
     endfunction
 
-    real vctl, rise, vctl_clamp, vctl_knee, held, held_top, t, cfold, follow, vsd, aip3, gm1, idev, gm3, gamma, gm, w0, q, kfold, vin, vc, sw, hmode, glo, iif;
+    real vctl, rise, vctl_clamp, vctl_knee, held, held_top, t, cfold, follow, vsd, cubic, gm1, idev, gm3, gamma, gm, w0, q, kfold, vin, vc, sw, hmode, glo, iif, span, drain, denominator, share, ratio, margin, vif;
 
     analog begin
         // control, and the V_CTL at which the law meets the clamp
@@ -105,9 +110,21 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
         w0 = `M_TWO_PI * (f0_min + (f0_max - f0_min) * t);
         q = q_min + (q_max - q_min) * t;
         kfold = kfold_min + (kfold_max - kfold_min) * t;
-        aip3 = aip3_min + (aip3_max - aip3_min) * t;
+        // Input cubic term, 1 / aip3^2 with a sign, positive where it compresses. The cascode's share is
+        // a3 / a1 of a square-law triode device whose V_SD the cascode's n U_T log moves, and it expands.
+        // The triode edge's share compresses and falls as the margin to saturation opens.
+        span = 2 * vov - vsd;
+        drain = 2 * nut * nut + 2 * nut * vsd + vsd * vsd;
+        denominator = 2 * nut * (vov - vsd) + vsd * span;
+        share = 12 * vov * pow(nut, 4) + 24 * vov * pow(nut, 3) * vsd + 30 * vov * nut * nut * vsd * vsd
+                + 16 * vov * nut * pow(vsd, 3) + 4 * vov * pow(vsd, 4) - 6 * pow(nut, 3) * vsd * vsd
+                - 12 * nut * nut * pow(vsd, 3) - 7 * nut * pow(vsd, 4) - 2 * pow(vsd, 5);
+        ratio = 2 * (vsd * vsd * denominator * denominator - 3 * vsd * span * drain * denominator + span * share)
+                / (3 * pow(denominator, 4));
+        margin = 0.01 * ln(1 + exp((vov - vsd) / 0.01));
+        cubic = -kcas * 3 * kin * kin * sqrt(ratio * ratio + 1e-6) / 16 + 1 / (aedge * aedge * margin * margin);
         vin = V(rfp, rfn);
-        vc = vin - 4 / (3 * aip3 * aip3) * vin * vin * vin;
+        vc = vin - 4 * cubic / 3 * vin * vin * vin;
         I(rfx) <+ ddt(V(rfx)) / w0 - V(rfv);
         I(rfv) <+ ddt(V(rfv)) / w0 + V(rfx) + V(rfv) / q - vc;
 
@@ -124,6 +141,10 @@ module wanvgm_va(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, ctl, hi, iref);
         I(ifp, ifm) <+ glo * V(ifp, ifm);
         I(ifm, ifn) <+ ddt(clo * V(ifm, ifn));
         I(ifp, ifn) <+ -iif - vos / rif;
+
+        // cubic conductance of the IF load, larger in low mode where the switched branches carry IF current
+        vif = V(ifp, ifn);
+        I(ifp, ifn) <+ (gif3 + (1 - hmode) * glo3) * vif * vif * vif;
 
         // switched-capacitor conductance of the commutated folding nodes, 4 f_LO cfold on average
         cfold = cfold_min + (cfold_max - cfold_min) * t;

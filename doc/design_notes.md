@@ -734,3 +734,80 @@ so its time is about what it was: 1241 s of processor time at tt and ff_hot_low 
 all five corners after. The wall times are of single-threaded runs, two at a time, on a machine shared
 with other runs, and move by about 15% with its load. Processor time was measured with /usr/bin/time
 -v on `signoff sim`.
+
+## Model IIP3 with an IF-load cubic and an input law
+
+The model now has two cubic terms, and iip3_err is met at the five sign-off corners.
+
+The first is the IF load's cubic conductance, gif3 in high mode and gif3 + glo3 in low mode, across the
+IF pins. It is fitted from a block run of its own. The IF block (sink, lpk, quad, lobuf, ifload and
+cmfb, with the bias cells) is driven by two folding-current tones of 0.2 and 0.4 mA per side at 1.00
+and 1.01 GHz into the cascode drains, with the LO running, the next stage on the IF, and the bias of
+maximum V_CTL, once in each mode. A cubic conductance g3 across the model's loaded IF impedance Z gives
+V(2a - b) = -(3/4) g3 Z(2a - b) V(a)^2 V(b)*, and g3 is the part of that ratio in phase with it, taken
+over both drives and both products. In high mode the ratio's phase stays within 3 deg at every drive
+and product (tt), so the IF block reads as a plain cubic conductance. Per volt cubed of IF swing the
+low-mode branches make about three times as much IM3 as the high-mode load (glo3 of 285 uA/V^3 against
+gif3 of 93 uA/V^3 at tt).
+
+The second is the input term, now a signed 1 / aip3^2 that follows a law in V_SD and the triode margin:
+
+| share | form | sign |
+|---|---|---|
+| cascode | kcas (3 kin^2 / 16) a3/a1 of a square-law triode device whose V_SD the cascode's n U_T log moves | expands |
+| triode edge | 1 / (aedge (V_ov - V_SD))^2 | compresses |
+
+kcas and aedge are fitted through the transistors' intercepts at the two V_CTL extremes in high mode,
+the points that aip3_min and aip3_max used. A two-tone reading gives no sign, so the first model run
+has the input term off and reads the rest of the model's third order. The signs of the two totals are
+then chosen so that both scales of the law come out positive, and two more model runs take the rest
+again with the law in place, because the RF response and the IF load pass the two shares with unequal
+phases. At every corner the total expands at minimum V_CTL and compresses at maximum V_CTL. At maximum
+V_CTL the IF load alone reads 1.90 dBm at tt, below the transistors' 2.42 dBm, so the input term there
+is expanding and takes back part of the IF load's IM3. The law then peaks in mid-range, where the edge
+share has fallen and the cascode's has not yet grown.
+
+The row's two check points are not used by any fit. The IF block runs in low mode are runs of the IF
+block driven by current, not of the whole mixer.
+
+| attempt | tt | ss_hot | ss_cold | ff_hot_low | ff_cold |
+|---|---|---|---|---|---|
+| the model as built, one input cubic interpolated in V_CTL (before) | 1.77 dB | 3.30 dB | 2.58 dB | 1.87 dB | 2.63 dB |
+| 1: IF cubic from the high-mode block run only, input law with both shares compressing | 4.19 dB | 2.44 dB | 2.50 dB | not run | not run |
+| 2: IF cubic from the block run in each mode, input law with an expanding cascode share | 0.65 dB | 0.73 dB | 0.53 dB | 0.93 dB | 0.18 dB |
+
+In the first attempt the IF load held no low-mode term and nearly all of the IM3 at maximum V_CTL, so
+the model read 2.4 to 4.2 dB high in low mode and 1.5 to 2.4 dB low at 0.14 V. Its ff corners were
+stopped before their model runs.
+
+The figures of the second attempt are below (model bench, extracted core, `signoff sim
+signoff/wanvgm.toml model --corner tt,ss_hot,ss_cold,ff_hot_low,ff_cold -j 3`). All intercepts are in
+dBm per tone. The transistors read slightly differently from the table in "Model IIP3 where nothing is
+fitted" because the blocks of revision C have changed since that run.
+
+| corner | fit point, transistors | 0.14 V, transistors | 0.14 V, model | low mode, transistors | low mode, model | iip3_err |
+|---|---|---|---|---|---|---|
+| tt | 2.42 | 7.68 | 8.33 | 4.39 | 4.41 | 0.65 dB |
+| ss_hot | 1.22 | 7.99 | 7.27 | 4.70 | 4.84 | 0.73 dB |
+| ss_cold | 0.92 | 5.02 | 5.55 | 3.78 | 3.83 | 0.53 dB |
+| ff_hot_low | 1.97, bound | 10.31, bound | 9.38 | 4.04, bound | 3.49 | 0.93 dB |
+| ff_cold | 1.85 | 8.01 | 7.86 | 4.22 | 4.04 | 0.18 dB |
+
+At ff_hot_low the transistors' IM3 still rises 3.6 to 4.4 dB per dB at all three points, so their
+figures there are lower bounds, and glo3 reads -21 uA/V^3 (the low-mode branches expand a little). In
+the same run the gain rows read 0.21 to 0.67 dB (model), 0.29 to 0.45 dB (model_band), -3.82 to -1.02
+dB (model_conv) and 0.186 to 0.285 V (model_vsd), and the fit-point residual is at most 0.002 dB.
+
+The IF block run in both modes is four transients of 320 ns, about 110 s of one core at tt, and the two
+extra model two-tone runs take a few seconds each. The five corners took 3644 s of processor time
+against 2906 s before, about 730 s a corner.
+
+## Controller tables behind revision C
+
+With the committed tables, table_match read 31 codes at tt in the same run. The tables and the gain
+surface were made from the tt card of revision B, and the blocks of revision C have moved the model's
+fit since then (rif from 4837 to 4714 Ohm, f0_max from 3.52 to 3.38 GHz at tt). The input cubic does not
+touch the model's small-signal gain. The five model cards were copied from the run above (`make
+model-cards`), and the surface, the tables and the flattening record were made again from the new tt
+card (`make surface tables flattening`). The rows, T_UP and T_DOWN are unchanged. The stated accuracy
+falls from 0.320 to 0.310 dB, and the flattening record shows a worst error of 0.022 dB over 133 points.
