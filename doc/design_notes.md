@@ -811,3 +811,9 @@ touch the model's small-signal gain. The five model cards were copied from the r
 model-cards`), and the surface, the tables and the flattening record were made again from the new tt
 card (`make surface tables flattening`). The rows, T_UP and T_DOWN are unchanged. The stated accuracy
 falls from 0.320 to 0.310 dB, and the flattening record shows a worst error of 0.022 dB over 133 points.
+
+With the new tables the model bench was run again at tt (`signoff sim signoff/wanvgm.toml model
+--corner tt`, extracted core). It wrote the same tt card, and table_match reads 0 codes and
+table_transistors 0.311 dB (at most 1.22 dB). The controller's bench (`signoff sim
+signoff/wanvgm.toml logic`) shows 0 failures in 111 requests with the new tt card and tables, with a
+worst error of 0.075 dB.
