@@ -133,13 +133,16 @@ of the transistors (`make model` compiles it with OpenVAF into `build/wanvgm.osd
 gm1 = beta V_SD, with V_SD following V_CTL up to a clamp through a smooth minimum, gamma = gm3 / (gm3 +
 beta (V_ov - V_SD)), a second-order RF response built from ddt() on internal nodes, a low-pass and tanh
 commutation on the LO, the switched-capacitor conductance of the commutated folding nodes at the IF,
-the IF load of each mode, a cubic term for the intercept, an output offset and the supply current. Its
+the IF load of each mode, a cubic conductance of the IF load and a cubic input term that follows V_SD and
+the triode margin, an output offset and the supply current. Its
 ctl pin is a pull-up resistor to vdd. The model bench (`model/bench.py`, a command bench of
 `signoff/wanvgm.toml`) fits its parameters at each corner from block runs of the OTA, the held-LO RF
 path, the IF load and the LO-running fold and quad, and from runs of the whole mixer: two tones at both
-V_CTL extremes for the cubic term, and the RF idle for the offset and the supply current. It then runs
+V_CTL extremes for the input cubic term, a two-tone run of the IF side in each mode for the IF load's
+cubic term, and the RF idle for the offset and the supply current. It then runs
 the model and the whole mixer side by side at 1 GHz against V_CTL in both modes, over the band at both
-V_CTL extremes, and with two tones at maximum gain. Every V_CTL point of the bench is placed within
+V_CTL extremes, and with two tones at V_CTL 0.14 V in high mode and at maximum V_CTL in low mode,
+where nothing is fitted. Every V_CTL point of the bench is placed within
 vctl_min and vctl_max of `benches/stimulus.spice`.
 
 `logic/gainctl.sv` turns a requested gain (1/8 dB steps) and an RF band code ((f_RF - 200 MHz) / 50 MHz)

@@ -431,17 +431,19 @@ Drive the pins as the transistors are driven (see Operating conditions). The mod
 transistors within the rows `model` (gain at 1 GHz against V_CTL, both modes) and `model_band` (gain
 from 0.2 to 2 GHz at both V_CTL extremes, high mode), each with the parameters of its own corner.
 
-The cubic term is fitted at both V_CTL extremes in high mode (aip3_min, aip3_max, interpolated in
-V_CTL between them) from two-tone runs of the whole mixer, read by the fit of the iip3 bench at two
-levels (-27 and -22 dBm per tone at maximum V_CTL, -16 and -11 dBm at minimum). The row `iip3_err`
-compares the model's IIP3 with the transistors' at maximum gain, which is where aip3_max is fitted.
-Where the transistors' IM3 rises faster than 3 dB per dB, their figure is a lower bound and the
-model's cubic term follows it. The offset (vos) and the supply current (idd) come from a run of the
-whole mixer with the LO running and the RF idle, high mode, maximum V_CTL. The model holds a single
-cubic term for both modes, so its intercept in low mode is not checked. The ctl pin is a 2 MOhm
-pull-up to vdd (rctl), and V_SD follows V_CTL up to the clamp (vsd_clamp, 1 V where no clamp is
-reached). The model carries no noise. Use the transistors, or the figures of this datasheet, for noise
-and for the intercept in low mode.
+The model holds two cubic terms. The IF load's cubic conductance across the IF pins (gif3 in high mode,
+gif3 + glo3 in low mode) is fitted from a two-tone block run of the IF side, driven by folding-current
+tones at 1.00 and 1.01 GHz with the LO running, in each mode. The input term is a signed cubic that
+follows a law in V_SD and the triode margin (kcas for the cascode's share, aedge for the share of the
+triode edge), fitted through the transistors' intercepts at both V_CTL extremes in high mode, read by
+the fit of the iip3 bench. The row `iip3_err` compares the model's IIP3 with the transistors' at two
+points that no fit uses: high mode at V_CTL 0.14 V (below the lowest clamp at every corner) and low
+mode at maximum V_CTL. The residual at the fit point is printed as `iip3_fit_err`. Where the
+transistors' IM3 rises faster than 3 dB per dB, their figure is a lower bound. The offset (vos) and the
+supply current (idd) come from a run of the whole mixer with the LO running and the RF idle, high mode,
+maximum V_CTL. The ctl pin is a 2 MOhm pull-up to vdd (rctl), and V_SD follows V_CTL up to the clamp
+(vsd_clamp, 1 V where no clamp is reached). The model carries no noise. Use the transistors, or the
+figures of this datasheet, for noise.
 
 ## Regenerating this datasheet
 
