@@ -218,16 +218,17 @@ def cmfb_loop(run, out, corner="tt"):
         raise PlotError(f"{folder}: {len(paths)} loop cases, not 12")
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
     colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
-    styles = {"0": "-", "0.2": "--", "-0.2": ":"}
+    styles = {"lobuf": "-", "0.2": "--", "-0.2": ":"}
     settings = {}
     worst = None
     for path in paths:
+        # the balanced cases carry the row's margin; the held ones are drawn beside them
         mode, vctl, swing = path.name[len("cmfb_"):-len("_v.txt")].split("_")
         voltage, current = read_complex(path), read_complex(need(folder / path.name.replace("_v.txt", "_i.txt")))
         loop = tian((voltage["v(vlg_drive)"], voltage["i(vprobe)"]), (current["v(vlg_drive)"], current["i(vprobe)"]))
         frequency = voltage["frequency"].real
         margin, _ = phase_margin(frequency, loop)
-        if worst is None or margin < worst[0]:
+        if swing == "lobuf" and (worst is None or margin < worst[0]):
             worst = (margin, mode, vctl, swing)
         angle = np.degrees(np.unwrap(np.angle(loop)))
         angle -= 360 * round(angle[0] / 360)
@@ -242,7 +243,7 @@ def cmfb_loop(run, out, corner="tt"):
     magnitude.set_ylabel("|T| (dB)", fontsize=8)
     phase.set_ylabel("phase (deg)", fontsize=8)
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title(f"Quad balanced (solid) or held (dashed, dotted), worst margin {worst[0]:.0f} deg\n"
+    magnitude.set_title(f"Quad balanced by the LO buffer (solid, worst margin {worst[0]:.0f} deg) or held (dashed, dotted)\n"
                         f"cmfb bench at {corner}, {view(run)}", fontsize=8)
     for axes in (magnitude, phase):
         axes.grid(True, linewidth=0.3)

@@ -40,68 +40,73 @@ blocks are hand-written schematics with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` of revision d839201 in a
-clean clone. Every row was met there. The run's verdict was FAIL for one reason only: signoff took the
-IF common-mode change of 0.16 mV at tt (row cm_shift, at most 10 mV) for a figure that lacks its unit's
-prefix, and the next revision declares that figure as printed in mV. In every run the OTA and the quad
-are their extraction (`build/reduced/`, Magic's netlist with its parallel fingers merged) and every
-other block is its schematic. signoff labels such a mixed run "on the schematic" in its table, and its
-notes name the blocks that were simulated from the schematic. The worst case is taken over the five
-corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; ff at 1.62 V and 85 C with low passives
-(ff_hot_low); ff at 1.98 V and -40 C), and the offsets over 30 fixed-seed mismatch samples at tt,
-ss_hot and ss_cold.
+The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` inside `.ci/run` on a
+clean clone of revision 091b4f9 with an empty HOME, which ended SIGNOFF PASS (50 of 50 rows, 3 of 3
+planted faults caught). Later revisions change only documents and the datasheet's plot script. In every
+run the OTA and the quad are their extraction (`build/reduced/`, Magic's netlist with its parallel
+fingers merged) and every other block is its schematic. signoff labels such a mixed run "on the
+schematic" in its table, and its notes name the blocks that were simulated from the schematic. The
+worst case is taken over the five corners of the limits (tt; ss at 1.62 V, 85 C and -40 C; ff at
+1.62 V and 85 C with low passives (ff_hot_low); ff at 1.98 V and -40 C), and the offsets over 30
+fixed-seed mismatch samples at tt, ss_hot and ss_cold.
 
 | figure | limit | tt | worst | view, bench |
 |---|---|---|---|---|
-| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 14.1 dB (ff_hot_low) | extracted core, mix, gain |
-| lowest gain from 0.2 to 2 GHz, high mode, maximum V_CTL | at least 12 dB | 15.4 dB | 13.9 dB (ff_hot_low) | extracted core, flat |
-| gain span, highest to lowest setting | at least 14 dB | 23.2 dB | 21.3 dB (ss_cold) | extracted core, gain |
+| conversion gain at 1 GHz, high mode, maximum V_CTL | at least 12 dB | 16.0 dB | 14.0 dB (ff_hot_low) | extracted core, mix, gain |
+| lowest gain from 0.2 to 2 GHz, high mode, maximum V_CTL | at least 12 dB | 15.4 dB | 13.8 dB (ff_hot_low) | extracted core, flat |
+| gain span, highest to lowest setting | at least 14 dB | 23.1 dB | 21.2 dB (ss_cold) | extracted core, gain |
 | overlap between the modes | at least 1 dB | 12.2 dB | 11.3 dB (ss_cold) | extracted core, gain |
-| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.84 dB | 1.47 dB (ss_hot) | extracted core, flat |
-| IIP3 at maximum gain, per tone | at least -2 dBm | +2.3 dBm | +1.0 dBm (ss_cold) | extracted core, iip3 |
-| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 24.4 mV | 26.9 mV (ss_cold) | extracted core, offset |
-| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 23.8 mV | 26.4 mV (ss_cold) | extracted core, offset |
-| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.90 mV | 0.90 mV (tt) | extracted core, offset |
-| drift of an offset reading over its last window, every sample | at most 0.1 mV | 0.022 mV | 0.043 mV (ss_hot) | extracted core, offset |
-| CMFB phase margin, both modes, both V_CTL extremes, three LO states | at least 50 deg | 96 deg | 89 deg (ff_hot_low) | extracted core, cmfb |
-| follower loop phase margins, both V_CTL extremes | at least 50 deg | 83 deg | 83 deg (ss_cold) | extracted core, follower |
-| V_CTL amplifier loop phase margin, both V_CTL extremes | at least 50 deg | 91 deg | 90 deg (ff_hot_low) | extracted core, vamp |
+| gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.81 dB | 1.44 dB (ss_hot) | extracted core, flat |
+| IIP3 at maximum gain, per tone | at least -2 dBm | +2.4 dBm | +1.0 dBm (ss_cold) | extracted core, iip3 |
+| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 27.3 mV | 29.7 mV (ss_cold) | extracted core, offset |
+| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 26.5 mV | 29.0 mV (ss_cold) | extracted core, offset |
+| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.79 mV | 0.81 mV (ss_hot) | extracted core, offset |
+| drift of an offset reading over its last window, every sample | at most 0.1 mV | 0.024 mV | 0.044 mV (ss_hot) | extracted core, offset |
+| CMFB phase margin, quad balanced by the LO buffer, both modes, both V_CTL extremes | at least 50 deg | 94 deg | 88 deg (ff_hot_low) | extracted core, cmfb |
+| follower loop phase margins, both V_CTL extremes | at least 50 deg | 81 deg | 79 deg (ss_hot) | extracted core, follower |
+| V_CTL amplifier loop phase margin, both V_CTL extremes | at least 50 deg | 93 deg | 92 deg (ff_hot_low) | extracted core, vamp |
 | LO tail reference loop phase margin | at least 50 deg | 78 deg | 77 deg (ff_cold) | schematic, lotail |
-| triode margin of the input device at maximum V_CTL | 10 to 60 mV | 30 mV | 14 mV (ff_cold), 56 mV (ff_hot_low) | extracted core, technique |
-| V_SD of the input device against V_CTL below the clamp | at most 10 mV | 3.1 mV | 4.7 mV (ss_cold) | extracted core, technique |
+| triode margin of the input device at maximum V_CTL | 10 to 60 mV | 31 mV | 15 mV (ff_cold), 57 mV (ff_hot_low) | extracted core, technique |
+| triode margin over 30 mismatch samples, mean less 3 sigma | at least 0 | 23 mV | 6.6 mV (ff_cold) | extracted core, triode_mc |
+| V_SD of the input device against V_CTL at 0.04 and 0.1 V | at most 10 mV | 3.7 mV | 5.2 mV (ss_cold) | extracted core, technique |
 | gain change with ctl driven through 10 kOhm | at most 0.1 dB | 0.051 dB | 0.056 dB (ff_hot_low) | extracted core, gain |
 | full V_CTL step either way: settling | at most 150 ns | 79 ns | 111 ns (ss_hot) | extracted core, vstep |
-| full V_CTL step either way: lowest quad current over DC | at least 0.5 | 0.97 | 0.93 (ff_cold) | extracted core, vstep |
-| quad gate swing against its tt value | 0.9 to 1.1 | 1.01 | 0.955 (ff_hot_low), 1.053 (ss_hot) | extracted core, flat |
-| total power from 1.8 V, bias reference included | at most 52 mW | 43.0 mW | | extracted core, power |
-| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 82 ps | 89 ps (ss_hot) | extracted core, flat |
-| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 719 ns | 823 ns (ss_hot) | extracted core, startup |
-| start-up with ctl open, until V_SD is below its lowest setting | at most 2000 ns | 1181 ns | 1400 ns (ss_hot) | extracted core, startup_open |
-| DSB noise figure, an estimate from .noise with the LO held and a measured conversion (stretch) | at most 14 dB | 10.7 dB | 11.5 dB (ss_hot) | extracted core, noise |
-| IIP3 at the lowest gain (stretch) | at least +5 dBm | +8.9 dBm | +6.8 dBm (ss_cold) | extracted core, iip3 |
-| model against the transistors, gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.27 dB | 0.66 dB (ff_hot_low) | model and extracted core, model |
-| model against the transistors, 0.2 to 2 GHz at both V_CTL extremes | at most 1 dB | 0.47 dB | 0.47 dB (tt) | model and extracted core, model |
-| model IIP3 against the transistors' at maximum gain | at most 1 dB | 0.001 dB | 0.002 dB (ss_cold) | model and extracted core, model |
-| six table codes on the transistors, against the request | at most 1.22 dB | 0.32 dB | | extracted core, model |
+| full V_CTL step either way: lowest quad current over DC | at least 0.5 | 0.96 | 0.93 (ff_cold) | extracted core, vstep |
+| 40 mV supply and ground steps: quad current over DC, farthest from 1 | 0.85 to 1.15 | 1.093 | 1.115 (ss_cold) | extracted core, steps |
+| 40 mV supply and ground steps: IF common-mode excursion | at most 200 mV | 157 mV | 174 mV (ss_hot) | extracted core, steps |
+| 40 mV supply and ground steps: settling | at most 150 ns | 33 ns | 40 ns (ss_hot) | extracted core, steps |
+| change of mode each way: gain and common mode settled | at most 150 ns | 10.9 ns | 10.9 ns (every corner, the reading's resolution) | extracted core, mode_settle |
+| quad gate swing against its tt value | 0.9 to 1.1 | 1.01 | 1.051 (ss_hot) | extracted core, flat |
+| total power from 1.8 V, bias reference included | at most 52 mW | 43.4 mW | | extracted core, power |
+| slowest 10-90% edge at a quad gate, LO at 2.11 GHz | at most 118 ps | 82 ps | 88 ps (ss_hot) | extracted core, flat |
+| start-up, supply at 90% to IF common mode and current settled | at most 2000 ns | 894 ns | 1061 ns (ss_hot) | extracted core, startup |
+| start-up in low mode, until the IF amplitude is within 0.5 dB | at most 2000 ns | 600 ns | 809 ns (ss_cold) | extracted core, startup_low |
+| start-up with ctl open, until V_SD is below its lowest setting | at most 2000 ns | 1158 ns | 1374 ns (ss_hot) | extracted core, startup_open |
+| DSB noise figure, an estimate from .noise with the LO held and a measured conversion (stretch) | at most 14 dB | 11.0 dB | 11.7 dB (ss_hot) | extracted core, noise |
+| IIP3 at the lowest gain (stretch) | at least +5 dBm | +9.0 dBm | +6.9 dBm (ss_cold) | extracted core, iip3 |
+| model against the transistors, gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.28 dB | 0.67 dB (ff_hot_low) | model and extracted core, model |
+| model against the transistors, 0.2 to 2 GHz at both V_CTL extremes | at most 1 dB | 0.45 dB | 0.45 dB (tt) | model and extracted core, model |
+| model IIP3 against the transistors' where nothing is fitted (V_CTL 0.14 V high mode, maximum V_CTL low mode) | at most 1 dB | 0.65 dB | 0.93 dB (ff_hot_low) | model and extracted core, model |
+| six table codes on the transistors, against the request | at most 1.22 dB | 0.31 dB | | extracted core, model |
 | failed checks of the controller's bench around the model | 0 | 0 | | model, logic |
 | controller outputs unknown after reset | 0 | 0 | | Icarus, logic_reset |
-| controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 3.46 ns, 0.239 ns | | routed, flow |
+| controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 4.63 ns, 0.097 ns | | routed, flow |
 | controller routing and antenna violations | 0 | 0 | | routed, flow |
-| OTA current, maximum over minimum V_CTL | at least 3 | 3.74 | | extracted core, technique |
-| quad current change over the V_CTL range | at most 15% | 0.68% | | extracted core, technique |
-| IF common-mode change over the V_CTL range | at most 10 mV | 0.16 mV | | extracted core, technique |
+| OTA current, maximum over minimum V_CTL | at least 3 | 3.77 | | extracted core, technique |
+| quad current change over the V_CTL range | at most 15% | 0.52% | | extracted core, technique |
+| IF common-mode change over the V_CTL range | at most 10 mV | 0.12 mV | | extracted core, technique |
 
 At ff_hot_low the IM3 of the iip3 bench rises 4.1 dB per dB between its levels, because the
 third-order terms of the triode input and the cascode nearly cancel there, so no pair of levels is
-cubic. The IIP3 printed for that corner (+1.85 dBm) is the lowest level-by-level extrapolation, a lower
+cubic. The IIP3 printed for that corner (+1.97 dBm) is the lowest level-by-level extrapolation, a lower
 bound of the intercept. At the other four corners the fit found a cubic pair.
 
-The drawn core is judged alone by `signoff run signoff/wanvgm_core.toml` (revision d839201 in a clean
-clone, SIGNOFF PASS), with zero DRC errors and an LVS match for both cells.
+The drawn core is judged alone by `signoff run signoff/wanvgm_core.toml` (the same clean-clone run of
+revision 091b4f9, SIGNOFF PASS), with zero DRC errors and an LVS match for both cells.
 
 | cell | area | wiring capacitance | row | worst (tt, ss_hot, ff_cold) |
 |---|---|---|---|---|
-| ota | 32489 um2 (266 x 115 um, the four 8 pF capacitors take most of it) | 3707 fF | ota_gm, at least 15 mS | 28.2 mS (ss_hot) |
+| ota | 32489 um2 (266 x 115 um, the four 8 pF capacitors take most of it) | 3718 fF | ota_gm, at least 15 mS | 28.2 mS (ss_hot) |
 | quad | 327 um2 (18.2 x 18.0 um) | 71 fF | quad_conv, at least 0.75 of 2/pi | 0.989 (ss_hot) |
 
 ![OTA layout](doc/layout_ota.png)
@@ -168,9 +173,10 @@ make test    # runs the tests of the measurement scripts
 
 `signoff` is the project's sign-off tool, and the project needs it to run any bench and to check the
 layouts. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list. Both configurations give SIGNOFF PASS in this revision, and the
-findings that are still open (aims and crossings beyond the limits' corners) stand in
-`signoff/pending` as the project's own rows. The
+that failed is on the pending list. Both configurations give SIGNOFF PASS in the clean-clone run of
+revision 091b4f9, and the findings that are still open (stretch aims, a crossing beyond the limits'
+corners, the processor-time aim and the blocks not drawn yet) stand in `signoff/pending` as the
+project's own rows. The
 layouts also need Magic, Netgen and KLayout, and `make pictures` needs KLayout's Python
 (`$PYTHON_EXE`).
 
@@ -218,8 +224,9 @@ n U_T. The range is kept once, in `benches/stimulus.spice`, with the other stimu
 
 In high mode the gain at 1 GHz runs from 16.0 dB down to -1.7 dB over the V_CTL range at tt, and in
 low mode from 10.6 dB to -7.1 dB (gain bench, extracted core). Switch modes inside the overlap. The
-offset changes by less than 0.1 mV at a change of mode, because the low-mode branches are AC-coupled
-(offset bench, offset_mode_step). A full V_CTL step either way settles within 111 ns at every corner,
+offset changes by less than 0.12 mV at a change of mode, because the low-mode branches are AC-coupled
+(offset bench, offset_mode_step), and the gain and the IF common mode settle within one reading of two
+IF periods after the change, with a common-mode glitch of at most 46 mV (mode_settle bench). A full V_CTL step either way settles within 111 ns at every corner,
 and the quad current stays above 0.93 of its DC value while it does (vstep bench). ctl is a gate
 input, so a 10 kOhm driver moves the gain by at most 0.056 dB (gain bench, ctl_driver).
 
