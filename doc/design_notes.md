@@ -871,3 +871,29 @@ With the new tables the model bench was run again at tt (`signoff sim signoff/wa
 table_transistors 0.311 dB (at most 1.22 dB). The controller's bench (`signoff sim
 signoff/wanvgm.toml logic`) shows 0 failures in 111 requests with the new tt card and tables, with a
 worst error of 0.075 dB.
+
+## Processor time of revision C
+
+`.ci/run` on a clean clone of revision 091b4f9 took 1,582 s of wall time on 8 cores and 9,986 s of
+processor time (user and system time of every child), 9,803 s of it in the mixer's sign-off and 87 s
+in the drawn core's. That is about 83 minutes on a machine of two cores, against the aim of 9,000 s.
+The shares below are the wall times of the single-threaded runs in the run folder, which add up to
+9,637 s.
+
+| bench | runs | seconds | share |
+|---|---|---|---|
+| model | 5 | 4,187 | 43% |
+| offset | 90 | 2,328 | 24% |
+| iip3 | 5 | 772 | 8% |
+| steps | 5 | 423 | 4% |
+| startup_low | 5 | 348 | 4% |
+| flow | 1 | 287 | 3% |
+| startup | 5 | 242 | 3% |
+| vstep, startup_open, flat, mode_settle, gain | 25 | 708 | 7% |
+| the other seventeen benches | 184 | 342 | 4% |
+
+The offset, gain, flat and iip3 benches now take about 1,500 s less than on revision B, and the new
+benches about 1,050 s more. The model bench grew from 3,580 s to 4,187 s, because its IF-side two-tone
+block runs in both modes, which the iip3_err row at unfitted points needs, cost about 110 s of one core
+a corner. The IF block run is the place to look for the rest of the aim. The aim stands in
+signoff/pending.
