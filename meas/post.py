@@ -404,9 +404,8 @@ def steps(run):
     The quad current is held against its mean over the last ten LO periods before the first step, and
     the common mode against the settled value of each segment, since a step of either rail moves it.
     """
-    wave, stim = read_table(run / "steps.txt"), stimulus(run / "steps.stim")
-    if missing := [name for name in ("f_lo",) + tuple(f"t_{step}" for step in STEPS) if name not in stim]:
-        raise MeasureError(f"the stimulus gives no {', '.join(missing)}")
+    wave = read_table(run / "steps.txt")
+    stim = stimulus(run / "steps.stim", "f_lo", *(f"t_{step}" for step in STEPS))
     time, period = wave["time"], 1 / stim["f_lo"]
     starts = [stim[f"t_{step}"] for step in STEPS]
     stops = starts[1:] + [time[-1]]
@@ -646,13 +645,13 @@ def decibels(amplitude):
 
 def startup_low(run):
     """Power-up in low mode: time from the supply reaching 90% until the IF amplitude stays within 0.5 dB."""
-    wave, stim = read_table(run / "startup_low.txt"), stimulus(run / "startup_low.stim")
+    wave, stim = read_table(run / "startup_low.txt"), stimulus(run / "startup_low.stim", "vdd", "f_if")
     time = wave["time"]
-    reached = np.nonzero(wave["v(vdd)"] >= 0.9 * stim["vdd"])[0]
+    reached = np.nonzero(column(wave, "v(vdd)") >= 0.9 * stim["vdd"])[0]
     if not reached.size:
         raise MeasureError("the supply never reaches 90%")
     start = time[reached[0]]
-    ends, amplitude = amplitude_track(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], start, time[-1])
+    ends, amplitude = amplitude_track(time, column(wave, "v(ifp)") - column(wave, "v(ifn)"), stim["f_if"], start, time[-1])
     level = decibels(amplitude)
 
     # take the final level from the last 200 ns, which must already hold still
@@ -675,15 +674,15 @@ def startup_low(run):
 
 def mode_settle(run):
     """Change of mode each way: time until the gain (0.5 dB) and the IF common mode (10 mV) stay settled."""
-    wave, stim = read_table(run / "mode_settle.txt"), stimulus(run / "mode_settle.stim")
+    wave, stim = read_table(run / "mode_settle.txt"), stimulus(run / "mode_settle.stim", "f_if", "f_lo", "t_low", "t_high")
     time, stop = wave["time"], wave["time"][-1]
     low, high = stim["t_low"], stim["t_high"]
     if not time[0] < low < high < stop:
         raise MeasureError(f"the changes of mode at {low:.6g} and {high:.6g} s do not lie inside the run")
-    ends, amplitude = amplitude_track(time, wave["v(ifp)"] - wave["v(ifn)"], stim["f_if"], time[0], stop)
+    ends, amplitude = amplitude_track(time, column(wave, "v(ifp)") - column(wave, "v(ifn)"), stim["f_if"], time[0], stop)
     level = decibels(amplitude)
     period = 1 / stim["f_lo"]
-    cm_ends, common = period_means(time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, period, time[0])
+    cm_ends, common = period_means(time, (column(wave, "v(ifp)") + column(wave, "v(ifn)")) / 2, period, time[0])
 
     # read the level before the first change from the last 50 ns of high mode
     _, before = settled_after(ends, level, time[0], low, float("inf"))
