@@ -42,7 +42,8 @@ blocks are hand-written schematics with junction areas and estimated wire loads.
 
 The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` inside `.ci/run` on a
 clean clone of revision 091b4f9 with an empty HOME, which ended SIGNOFF PASS (50 of 50 rows, 3 of 3
-planted faults caught). Later revisions change only documents and the datasheet's plot script. In every
+planted faults caught). Later revisions change documents, the datasheet's plot script, and the checks
+that the step, low-mode start-up and mode-change readings make of their inputs. In every
 run the OTA and the quad are their extraction (`build/reduced/`, Magic's netlist with its parallel
 fingers merged) and every other block is its schematic. signoff labels such a mixed run "on the
 schematic" in its table, and its notes name the blocks that were simulated from the schematic. The
