@@ -363,7 +363,7 @@ def controller_section(values, corners):
              f"| High-mode table | {tables.row0[1]} to {tables.top(1)} dB, {len(generator.COLUMN_GHZ)} columns |",
              f"| Change to high mode | request above {number(tables.t_up / generator.STEPS_PER_DB)} dB |",
              f"| Change to low mode | request below {number(tables.t_down / generator.STEPS_PER_DB)} dB |",
-             f"| Stated accuracy at tt | {number(tables.accuracy_mdb / 1000)} dB |"]
+             f"| Stated accuracy at tt, against the tt model | {number(tables.accuracy_mdb / 1000)} dB |"]
     entries = {entry.corner: entry.value for entry in values.get("table_err", [])}
     lines += ["", "| Corner | Largest \\|model gain - request\\| |", "|---|---|"]
     for corner in corners:

@@ -58,7 +58,7 @@ fixed-seed mismatch samples at tt, ss_hot and ss_cold.
 | gain span, highest to lowest setting | at least 14 dB | 23.1 dB | 21.2 dB (ss_cold) | extracted core, gain |
 | overlap between the modes | at least 1 dB | 12.2 dB | 11.3 dB (ss_cold) | extracted core, gain |
 | gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.81 dB | 1.44 dB (ss_hot) | extracted core, flat |
-| IIP3 at maximum gain, per tone | at least -2 dBm | +2.4 dBm | +1.0 dBm (ss_cold) | extracted core, iip3 |
+| IIP3 at maximum gain, per tone (pin voltage referred to 100 Ohm differential; the datasheet's Linearity section gives the available-power figure) | at least -2 dBm | +2.4 dBm | +1.0 dBm (ss_cold) | extracted core, iip3 |
 | IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 27.3 mV | 29.7 mV (ss_cold) | extracted core, offset |
 | IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 26.5 mV | 29.0 mV (ss_cold) | extracted core, offset |
 | offset change between the V_CTL extremes, every sample | at most 10 mV | 0.79 mV | 0.81 mV (ss_hot) | extracted core, offset |
@@ -84,7 +84,7 @@ fixed-seed mismatch samples at tt, ss_hot and ss_cold.
 | start-up in low mode, until the IF amplitude is within 0.5 dB | at most 2000 ns | 600 ns | 809 ns (ss_cold) | extracted core, startup_low |
 | start-up with ctl open, until V_SD is below its lowest setting | at most 2000 ns | 1158 ns | 1374 ns (ss_hot) | extracted core, startup_open |
 | DSB noise figure, an estimate from .noise with the LO held and a measured conversion (stretch) | at most 14 dB | 11.0 dB | 11.7 dB (ss_hot) | extracted core, noise |
-| IIP3 at the lowest gain (stretch) | at least +5 dBm | +9.0 dBm | +6.9 dBm (ss_cold) | extracted core, iip3 |
+| IIP3 at the lowest gain (stretch; pin voltage referred to 100 Ohm differential; the datasheet's Linearity section gives the available-power figure) | at least +5 dBm | +9.0 dBm | +6.9 dBm (ss_cold) | extracted core, iip3 |
 | model against the transistors, gain at 1 GHz against V_CTL, both modes | at most 1 dB | 0.28 dB | 0.67 dB (ff_hot_low) | model and extracted core, model |
 | model against the transistors, 0.2 to 2 GHz at both V_CTL extremes | at most 1 dB | 0.45 dB | 0.45 dB (tt) | model and extracted core, model |
 | model IIP3 against the transistors' where nothing is fitted (V_CTL 0.14 V high mode, maximum V_CTL low mode) | at most 1 dB | 0.65 dB | 0.93 dB (ff_hot_low) | model and extracted core, model |

@@ -361,7 +361,7 @@ From the committed tables in logic/gainctl_table.svh and the model bench of the 
 | High-mode table | -1 to 15 dB, 10 columns |
 | Change to high mode | request above 6.375 dB |
 | Change to low mode | request below 2.625 dB |
-| Stated accuracy at tt | 0.31 dB |
+| Stated accuracy at tt, against the tt model | 0.31 dB |
 
 | Corner | Largest \|model gain - request\| |
 |---|---|
@@ -373,14 +373,16 @@ From the committed tables in logic/gainctl_table.svh and the model bench of the 
 <!-- end controller table -->
 
 The tables are a calibration at the typical corner. Above the clamp the gain no longer rises with V_CTL,
-so each table ends at the highest gain that every band column reaches. `make surface` runs the model with its tt
-parameters over a grid of V_CTL and RF frequency, and `make tables` turns that surface into
+so each table ends at the highest gain that every band column reaches. `make surface` runs the model with
+its tt parameters over a grid of V_CTL and RF frequency, and `make tables` turns that surface into
 `logic/gainctl_table.svh`. The stated accuracy is the interpolation's worst error over every band code
-and every 1/8 dB request, plus 0.15 dB for the surface grid, both against the tt model. At the other
-corners the model bench runs the committed tables with that corner's model, and the table above gives
-the largest error that it prints (stretch row `table_err`). At tt six codes of the tables are also run
-on the transistors (row `table_transistors`), and tables made afresh from the run's own block runs are
-compared with the committed ones (row `table_match`). The controller does not track the corner, so
+and every 1/8 dB request, plus 0.15 dB for the surface grid, both against the tt model. On the
+transistors the tables are held only to the `table_transistors` row. Near 2 GHz a request can miss by
+more than the stated accuracy at tt (for example a 0 dB request at band code 36 in low mode). At the
+other corners the model bench runs the committed tables with that corner's model, and the table above
+gives the largest error that it prints (stretch row `table_err`). At tt six codes of the tables are also
+run on the transistors (row `table_transistors`), and tables made afresh from the run's own block runs
+are compared with the committed ones (row `table_match`). The controller does not track the corner, so
 outside tt the gain that a request gives moves with the process, supply and temperature by about that
 error.
 
