@@ -24,6 +24,8 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MISSING = "missing"
 SECTIONS = ("signoff", "iip3", "core", "controller")
+# benches whose rows name the LO frequency that their deck runs at
+LO_BENCHES = ("offset", "offset_top")
 
 # views of the benches that simulate no mixer netlist, or the model beside one
 BENCH_VIEWS = {"model": "model and {core}", "logic": "RTL around the model", "logic_reset": "RTL in Icarus",
@@ -170,8 +172,32 @@ def limit_text(row):
     return "none"
 
 
+def deck_parameter(name, *paths):
+    """A .param value in hertz from the last of the files that sets it, read as ngspice reads g and meg."""
+    found = None
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise TableError(f"{path}: {error}") from None
+        for match in re.finditer(rf"(?im)^\.param\b.*?\b{name}=([0-9.]+)(g|meg)?\b", text):
+            found = float(match[1]) * {"g": 1e9, "meg": 1e6, None: 1.0}[match[2] and match[2].lower()]
+    if found is None:
+        raise TableError(f"no file of {', '.join(map(str, paths))} sets {name}")
+    return found
+
+
+def lo_text(bench):
+    """The LO frequency of a bench's deck: its RF frequency, or the stimulus file's, plus the IF."""
+    stimulus_file, deck = ROOT / "benches" / "stimulus.spice", ROOT / "benches" / f"{bench}.sp"
+    f_rf = deck_parameter("f_rf", stimulus_file, deck)
+    f_if = deck_parameter("f_if", stimulus_file, deck)
+    return f"LO {number((f_rf + f_if) / 1e9)} GHz"
+
+
 def about_text(row):
-    """The row's description up to its first remark after a semicolon, with its statistic."""
+    """The row's description up to its first remark after a semicolon, with its LO where the bench is an
+    offset bench, and its statistic."""
     depth, cut = 0, len(row.about)
     for index, character in enumerate(row.about):
         depth += {"(": 1, ")": -1}.get(character, 0)
@@ -179,6 +205,8 @@ def about_text(row):
             cut = index
             break
     text = row.about[:cut].strip()
+    if row.bench in LO_BENCHES:
+        text += f", {lo_text(row.bench)}"
     if row.samples and row.statistic == "3sigma":
         text += f"; mean ± 3 sigma of {row.samples} mismatch samples"
     elif row.samples and row.statistic:

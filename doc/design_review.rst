@@ -1,19 +1,19 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any design work, and each fault found then is listed
-below with its fix and the bench that now covers it. The rows marked D were found while the first
-transistor-level cut was brought up, and the rows marked G come from a second reading of the plan
-and specification, about the model and the gain controller. The rows marked V come from a review
-of the first circuit, in which its cells and benches were read and run, and the rows marked P from a
-reading of the plans for the drawn core and the model. The rows marked A come from a review of
-revision A, in which CI was run on a clean clone and further corners and a second mismatch draw were
-simulated, and the rows marked B from a reading of the plan of revision B before it was built. The rows
-marked C come from a review of revision B as built (C1 to C9), in which supply steps, a power-up in
-low mode and changes of mode were run, and from a reading of the plan of revision C (C10 to C13). Every
-bench named here is a deck in
-``benches/`` run by ``signoff run signoff/wanvgm.toml``. The figures without a row of the
-specification are printed as stretch rows of the same configuration.
+The plan was reviewed by reading, before any design work, and each fault found then is listed below
+with its fix and the bench that now covers it. The rows marked D were found while the first
+transistor-level cut was brought up, and the rows marked G come from a second reading of the plan and
+specification, about the model and the gain controller. The rows marked V come from a review of the
+first circuit, in which its cells and benches were read and run, and the rows marked P from a reading
+of the plans for the drawn core and the model. The rows marked A come from a review of revision A, in
+which CI was run on a clean clone and further corners and a second mismatch draw were simulated, and
+the rows marked B from a reading of the plan of revision B before it was built. The rows marked C come
+from a review of revision B as built (C1 to C9), in which supply steps, a power-up in low mode and
+changes of mode were run, from a reading of the plan of revision C (C10 to C13), and from the offset
+read at the top of the band after revision C was built (C14). Every bench named here is a deck in
+``benches/`` run by ``signoff run signoff/wanvgm.toml``. The figures without a row of the specification
+are printed as stretch rows of the same configuration.
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +419,11 @@ specification are printed as stretch rows of the same configuration.
        10 ps steps, the two-tone runs last 320 ns and read from 120 ns, and the new transients run at
        10 or 20 ps, each shown not to move its figures beyond their noise (design notes).
      - ``.ci/run`` prints the processor time of the whole run and of each configuration's sign-off.
+   * - C14
+     - Offset read only at LO 1.11 GHz; at 2.11 GHz, 42.8 mV at ss_cold.
+     - Minor
+     - None kept: four quad sizes met it, each missing lo_conv or iip3_err.
+     - Row ``offset_top``, tt, ss_hot, ss_cold; pending.
 
 The review of revision A also left notes that are not faults. Each was acted on as follows.
 

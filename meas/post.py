@@ -260,6 +260,20 @@ def offset(run):
     return figures
 
 
+def offset_top(run):
+    """The offset at the top of the band: the last window of 8 LO periods of the hold, and its change
+    from the window before."""
+    wave, stim = read_table(run / "offset_top.txt"), stimulus(run / "offset_top.stim", "f_lo", "end_top")
+    time, f_lo, stop = wave["time"], stim["f_lo"], stim["end_top"]
+    difference = 1e3 * (column(wave, "v(ifp)") - column(wave, "v(ifn)"))
+    span = OFFSET_PERIODS / f_lo
+    if stop - time[0] < 2 * span - 1e-15:
+        raise MeasureError(f"the hold from {time[0]:.6g} to {stop:.6g} s holds fewer than two windows")
+    reading = average(time, difference, stop, OFFSET_PERIODS, f_lo)
+    return {"vos_mv": reading, "drift_mv": reading - average(time, difference, stop - span, OFFSET_PERIODS, f_lo),
+            "f_lo_ghz": f_lo / 1e9}
+
+
 def power(run):
     wave, stim = read_table(run / "power.txt"), stimulus(run / "power.stim", "f_lo", "vdd")
     current = -average(wave["time"], column(wave, "i(vvdd)"), wave["time"][-1], 16, stim["f_lo"])
@@ -706,7 +720,7 @@ def mode_settle(run):
 
 
 BENCHES = {name: function for name, function in globals().items()
-           if name in ("mix", "gain", "flat", "iip3", "offset", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open", "startup_low", "mode_settle", "steps", "lotail")}
+           if name in ("mix", "gain", "flat", "iip3", "offset", "offset_top", "power", "startup", "cmfb", "cmstep", "noise", "rfpath", "quad_conv", "follower", "followstep", "lofold", "vamp", "vstep", "startup_open", "startup_low", "mode_settle", "steps", "lotail")}
 
 
 def report(figures):

@@ -84,9 +84,30 @@ def test_samples(tmp_path):
     assert offset[3] == "-20 mV (mean - 3 sigma)"
     assert offset[4] == "25 mV (ss_cold, mean + 3 sigma)"
     assert "mean ± 3 sigma of 30" in offset[1]
+    assert ", LO 1.11 GHz; mean" in offset[1]
     shift = table_row(text, "offset_shift")
     assert shift[3] == "-1.2 mV (sample 2)"
     assert shift[4] == "-1.2 mV (tt, sample 2)"
+
+
+def test_lo_of_the_offset_benches():
+    print("reading the LO frequency of each offset bench from its deck and the stimulus file")
+    assert table.lo_text("offset") == "LO 1.11 GHz"
+    assert table.lo_text("offset_top") == "LO 2.11 GHz"
+
+
+def test_deck_parameter_takes_the_last_setting(tmp_path):
+    print("reading a deck parameter where a later file sets it again, with ngspice's suffixes")
+    first, second = tmp_path / "first.spice", tmp_path / "second.sp"
+    first.write_text(".param f_rf=1.0g f_if=110meg f_lo={f_rf+f_if}\n.param tone2=0 f_rf2=1.01g\n")
+    second.write_text("* a deck\n.param f_rf=2.0g\n")
+    assert table.deck_parameter("f_rf", first) == pytest.approx(1.0e9)
+    assert table.deck_parameter("f_rf", first, second) == pytest.approx(2.0e9)
+    assert table.deck_parameter("f_if", first, second) == pytest.approx(110e6)
+    with pytest.raises(table.TableError):
+        table.deck_parameter("f_lo_max", first, second)
+    with pytest.raises(table.TableError):
+        table.deck_parameter("f_rf", tmp_path / "missing.spice")
 
 
 def test_missed_missing_and_views(tmp_path):

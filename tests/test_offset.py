@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.post import offset
+from meas.post import offset, offset_top
 from meas.waves import MeasureError
 
 F_LO = 1.11e9
@@ -90,3 +90,55 @@ def test_run_shorter_than_its_segments_fails(tmp_path):
     write_run(tmp_path, stop=ENDS["back"] + 20e-9)
     with pytest.raises(MeasureError):
         offset(tmp_path)
+
+
+F_TOP = 2.11e9
+
+
+def write_top(folder, level_mv=-12.0, slope=0.0, hold=80e-9, stop=None, stim=None):
+    """Top-of-band offset run: a level with a drift in mV/ns towards the end of the hold, and LO ripple."""
+    time = np.arange(0, (stop or hold) + 1e-15, 5e-12)
+    difference = level_mv + slope * 1e9 * (time - hold)
+    difference += 12 * np.sin(2 * math.pi * F_TOP * time) + 5 * np.cos(4 * math.pi * F_TOP * time)
+    columns = np.column_stack([time, 1.1 + 0.5e-3 * difference, 1.1 - 0.5e-3 * difference])
+    np.savetxt(folder / "offset_top.txt", columns, fmt="%.12e", comments="", header="time v(ifp) v(ifn)")
+    (folder / "offset_top.stim").write_text(stim if stim is not None else f"f_lo {F_TOP:.9e}\nend_top {hold:.9e}\n")
+
+
+def test_top_of_band_reading(tmp_path):
+    print("reading a settled offset at LO 2.11 GHz")
+    write_top(tmp_path)
+    figures = offset_top(tmp_path)
+    assert figures["vos_mv"] == pytest.approx(-12.0, abs=1e-3)
+    assert abs(figures["drift_mv"]) < 1e-3
+    assert figures["f_lo_ghz"] == pytest.approx(2.11)
+
+
+def test_top_of_band_drift(tmp_path):
+    print("drifting 0.01 mV/ns at the end of the hold")
+    write_top(tmp_path, slope=0.01)
+    figures = offset_top(tmp_path)
+    assert figures["vos_mv"] == pytest.approx(-12.0 - 0.01e9 * 4 / F_TOP, abs=1e-3)
+    assert figures["drift_mv"] == pytest.approx(0.01e9 * 8 / F_TOP, abs=1e-3)
+
+
+@pytest.mark.parametrize("stim", ["f_lo 2.11e9\n", "end_top 80e-9\n", "f_lo 2.11e9\nend_top eighty\n"])
+def test_top_of_band_stimulus_must_name_its_values(tmp_path, stim):
+    print(f"reading a stimulus file of {stim!r}")
+    write_top(tmp_path, stim=stim)
+    with pytest.raises(MeasureError):
+        offset_top(tmp_path)
+
+
+def test_top_of_band_short_hold_fails(tmp_path):
+    print("holding for less than two windows of 8 LO periods")
+    write_top(tmp_path, hold=7e-9)
+    with pytest.raises(MeasureError, match="fewer than two windows"):
+        offset_top(tmp_path)
+
+
+def test_top_of_band_run_shorter_than_its_hold_fails(tmp_path):
+    print("ending the run before the hold ends")
+    write_top(tmp_path, stop=60e-9)
+    with pytest.raises(MeasureError):
+        offset_top(tmp_path)

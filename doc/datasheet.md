@@ -99,7 +99,9 @@ labels such a mixed run "on the schematic", and the table below calls it "extrac
 the value at tt. Worst is the value nearest the limit over the corners (and samples) of the row, with
 the place where it was found, and for a row with no limit it is the range of the values. The offset
 rows are the mean plus and minus 3 sigma of the samples, so the figure nearest the limit is
-abs(mean) + 3 sigma.
+abs(mean) + 3 sigma. Each offset row names the LO frequency at which it is read. The offset with the
+LO at 2.11 GHz, the top of the band (row `offset_top`), is above 40 mV at ss_cold, and that row is
+open in the pending list below.
 
 The tables and curves of this datasheet come from one run: `.ci/run` on a clean clone of revision
 091b4f9 with an empty HOME, in which `signoff run signoff/wanvgm.toml` and `signoff run

@@ -897,3 +897,98 @@ benches about 1,050 s more. The model bench grew from 3,580 s to 4,187 s, becaus
 block runs in both modes, which the iip3_err row at unfitted points needs, cost about 110 s of one core
 a corner. The IF block run is the place to look for the rest of the aim. The aim stands in
 signoff/pending.
+
+## Offset at the top of the band
+
+The offset rows were read only at the stimulus file's LO of 1.11 GHz. The offset_top bench reads the
+same offset with RF 2 GHz and the LO at 2.11 GHz, held 80 ns at maximum V_CTL in high mode. There it is
+42.8 mV at ss_cold against the 40 mV limit, 39.4 mV at ss_hot and 37.9 mV at tt (|mean| + 3 sigma of the
+30 samples, `signoff sim signoff/wanvgm.toml offset_top --corner tt,ss_hot,ss_cold --samples 30`,
+extracted core). The circuit is unchanged, and the row is listed in signoff/pending.
+
+**Cause.** Each of the following was run on copies of the offset_top deck of sample 7 at ss_cold, which
+reads 32.75 mV at LO 2.11 GHz. In each copy the mismatch was switched off inside one cell
+(mismatch_factor = 0 in that subcircuit):
+
+| mismatch switched off in | offset |
+|---|---|
+| nothing | 32.75 mV |
+| every cell | -0.01 mV |
+| the quad | 0.74 mV |
+| the OTA | 32.79 mV |
+| the sinks and both followers | 32.70 mV |
+| the IF load | 32.04 mV |
+| the CMFB | 32.59 mV |
+
+With no mismatch anywhere, a 5 mV source was put in series with the gate of one quad switch. The offset
+read -5.95 mV at LO 0.31 GHz, -10.37 mV at 1.11 GHz and -16.48 mV at 2.11 GHz. The same 5 mV on one
+device of the LO buffer's pair gave -0.006 mV. The crossover timing does not carry the offset:
+
+| change, with the 5 mV on the switch, LO 2.11 GHz | offset |
+|---|---|
+| none | -16.48 mV |
+| faster gate edges (buffer loads halved, tail doubled; crossing slope 17.4 to 21.3 mV/ps) | -16.34 mV |
+| a 1.25 times larger gate swing | -16.38 mV |
+| 300 fF more on each folding node | -16.74 mV |
+| 80 fF less on each folding node | -16.39 mV |
+| peaking coil of 2 nH instead of 4 nH | -14.90 mV |
+
+The currents into folding node fp were then read, each multiplied by the sign of the LO and averaged.
+The DC split error between the two switches was 22.9 uA at LO 2.11 GHz. Of that, 12.6 uA came through
+the peaking coil from the OTA side and 6.8 uA through the sinks. At LO 0.31 GHz the split error was
+9.8 uA: 2.8 uA from the coil and 6.4 uA from the sinks. The IF's differential DC resistance, read from
+the same runs, is about 0.83 kOhm.
+
+The mechanism is this. A switch's threshold offset moves the folding node by a few millivolts in its
+own LO half and not in the other, so the node carries a square wave at the LO frequency, in phase with
+the LO. Two conductances at the folding node turn that square wave into a current at the LO frequency,
+which the quad commutes to DC:
+- the sinks' output conductance, which is flat in frequency;
+- the coil towards the OTA's output capacitance, whose resistive part grows towards their series
+  resonance above the band.
+
+The lever is the quad's threshold mismatch. A longer switch lowers it, through the kit's area term and
+its short-channel term.
+
+**Attempts.** Each attempt changed the quad (schematic and layout/quad.tcl), and the V_LOB copy
+(xmlobq) took the switches' length. Figures are from the whole mixer with the OTA and the quad
+extracted, `signoff sim` at all five corners; offset_top is at ss_cold over 30 samples.
+
+| attempt | offset_top | rows missed, and margins lost |
+|---|---|---|
+| 1: L 0.2 um, W 48 um | 33.1 mV | lo_conv -3.76 dB at ff_hot_low (limit -3.5 dB) missed; flat 1.89 dB and gain_band 13.28 dB at ss_hot, met |
+| 2: L 0.2 um, W 56 um | 33.1 mV | iip3_err 1.78 dB at ff_hot_low: model 6.99 dBm, transistors 8.77 dBm at V_CTL 0.14 V |
+| 3: L 0.18 um, W 56 um | 33.7 mV | iip3_err 1.82 dB at ff_hot_low |
+| 4: L 0.2 um, W 48 um, V_LOB raised by its resistor (l 10.2 to 12.2 um) | 32.6 mV | iip3_err 1.72 dB at ff_hot_low missed; flat 2.05 dB at ss_hot, met |
+
+In attempt 2 every other row that was run at the five corners was met, and most had more margin than
+now. table_match read nothing, because the controller's tables were not made again for that quad. The
+margins:
+
+- offset_max 23.7 mV;
+- gain_band 15.25 dB at ff_hot_low;
+- lo_conv -3.13 dB;
+- rf_flat 1.54 dB and rf_peak 1.85 dB at ff_cold.
+
+That attempt raised the cm_ripple at the crossing ff_hot_passive_high from 73.4 to 78.7 mV. A width of
+64 um would have raised it to 82.8 mV, over a tenth above the listed miss. Both figures come from run
+copies of the mix deck.
+
+The model bench runs the IIP3 check at ff_hot_low. There, at V_CTL 0.14 V in high mode, the transistors'
+IM3 now rises 3.1 dB per dB, and the model's input law reads 1.7 to 1.8 dB less linear than the
+transistors in attempts 2 to 4. The law is fitted only at the two V_CTL extremes. Before, the same check
+passed on a lower bound, with the IM3 slope at 3.6 to 4.4 dB per dB.
+
+A longer switch needs more V_GS, and at ff_hot_low that must come out of the folding node's headroom or
+the gate bias's:
+- V_LOB's copy left at 0.15 um with the 56 um quad lowers the folding nodes, and lo_conv falls to
+  -3.90 dB at ff_hot_low.
+- Raising V_LOB with the original quad cuts the offset by only 1.6% (10.2 to 12.2 um) and 3.6% (to
+  14.2 um), on run copies of sample set ss_cold.
+
+**The layout script.** layout/quad.tcl divides the finger width with Tcl's integer arithmetic. Fingers of
+7 um then put the gate bars over the strips and short every port, which the LVS in `signoff extract`
+reported. Widths of 6 and 8 um draw correctly, and the drawn quad uses 6 um. That script is unchanged.
+
+**Processor time.** The offset_top bench adds 90 runs of 80 ns, about 6 s of one core each, so about
+540 s to the sign-off.
