@@ -41,9 +41,8 @@ blocks are hand-written schematics with junction areas and estimated wire loads.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/wanvgm.toml` inside `.ci/run` on a
-clean clone of revision 091b4f9 with an empty HOME, which ended SIGNOFF PASS (50 of 50 rows, 3 of 3
-planted faults caught). Later revisions change documents, the datasheet's plot script, and the checks
-that the step, low-mode start-up and mode-change readings make of their inputs. In every
+clean clone of revision 2a0d875 with an empty HOME, which ended SIGNOFF OPEN: 51 of 52 rows met, 3 of 3
+planted faults caught, and the one missed row, `offset_top`, is open in `signoff/pending`. In every
 run the OTA and the quad are their extraction (`build/reduced/`, Magic's netlist with its parallel
 fingers merged) and every other block is its schematic. signoff labels such a mixed run "on the
 schematic" in its table, and its notes name the blocks that were simulated from the schematic. The
@@ -59,10 +58,12 @@ fixed-seed mismatch samples at tt, ss_hot and ss_cold.
 | overlap between the modes | at least 1 dB | 12.2 dB | 11.3 dB (ss_cold) | extracted core, gain |
 | gain flatness, 0.2 to 2 GHz against 0.5 GHz | at most 3 dB | 0.81 dB | 1.44 dB (ss_hot) | extracted core, flat |
 | IIP3 at maximum gain, per tone (pin voltage referred to 100 Ohm differential; the datasheet's Linearity section gives the available-power figure) | at least -2 dBm | +2.4 dBm | +1.0 dBm (ss_cold) | extracted core, iip3 |
-| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL | at most 40 mV | 27.3 mV | 29.7 mV (ss_cold) | extracted core, offset |
-| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL | at most 40 mV | 26.5 mV | 29.0 mV (ss_cold) | extracted core, offset |
-| offset change between the V_CTL extremes, every sample | at most 10 mV | 0.79 mV | 0.81 mV (ss_hot) | extracted core, offset |
-| drift of an offset reading over its last window, every sample | at most 0.1 mV | 0.024 mV | 0.044 mV (ss_hot) | extracted core, offset |
+| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL, LO 1.11 GHz | at most 40 mV | 27.3 mV | 29.7 mV (ss_cold) | extracted core, offset |
+| IF DC offset, abs(mean) + 3 sigma, minimum V_CTL, LO 1.11 GHz | at most 40 mV | 26.5 mV | 29.0 mV (ss_cold) | extracted core, offset |
+| offset change between the V_CTL extremes, every sample, LO 1.11 GHz | at most 10 mV | 0.79 mV | 0.81 mV (ss_hot) | extracted core, offset |
+| drift of an offset reading over its last window, every sample, LO 1.11 GHz | at most 0.1 mV | 0.024 mV | 0.044 mV (ss_hot) | extracted core, offset |
+| IF DC offset, abs(mean) + 3 sigma, maximum V_CTL, LO 2.11 GHz (RF 2 GHz), missed and open | at most 40 mV | 37.9 mV | 42.8 mV (ss_cold) | extracted core, offset_top |
+| drift of that reading over its last window, every sample, LO 2.11 GHz | at most 0.1 mV | 0.004 mV | 0.015 mV (ss_hot) | extracted core, offset_top |
 | CMFB phase margin, quad balanced by the LO buffer, both modes, both V_CTL extremes | at least 50 deg | 94 deg | 88 deg (ff_hot_low) | extracted core, cmfb |
 | follower loop phase margins, both V_CTL extremes | at least 50 deg | 81 deg | 79 deg (ss_hot) | extracted core, follower |
 | V_CTL amplifier loop phase margin, both V_CTL extremes | at least 50 deg | 93 deg | 92 deg (ff_hot_low) | extracted core, vamp |
@@ -103,7 +104,7 @@ cubic. The IIP3 printed for that corner (+1.97 dBm) is the lowest level-by-level
 bound of the intercept. At the other four corners the fit found a cubic pair.
 
 The drawn core is judged alone by `signoff run signoff/wanvgm_core.toml` (the same clean-clone run of
-revision 091b4f9, SIGNOFF PASS), with zero DRC errors and an LVS match for both cells.
+revision 2a0d875, SIGNOFF PASS), with zero DRC errors and an LVS match for both cells.
 
 | cell | area | wiring capacitance | row | worst (tt, ss_hot, ff_cold) |
 |---|---|---|---|---|
@@ -174,10 +175,11 @@ make test    # runs the tests of the measurement scripts
 
 `signoff` is the project's sign-off tool, and the project needs it to run any bench and to check the
 layouts. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list. Both configurations give SIGNOFF PASS in the clean-clone run of
-revision 091b4f9, and the findings that are still open (stretch aims, a crossing beyond the limits'
-corners, the processor-time aim and the blocks not drawn yet) stand in `signoff/pending` as the
-project's own rows. The
+that failed is on the pending list. In the clean-clone run of revision 2a0d875 the drawn core gives
+SIGNOFF PASS and the mixer SIGNOFF OPEN: its row `offset_top`, the offset with the LO at 2.11 GHz, is
+missed at ss_cold and stands in `signoff/pending`, beside the findings that are still open (stretch
+aims, a crossing beyond the limits' corners, the processor-time aim and the blocks not drawn yet) as
+the project's own rows. The
 layouts also need Magic, Netgen and KLayout, and `make pictures` needs KLayout's Python
 (`$PYTHON_EXE`).
 

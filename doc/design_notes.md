@@ -990,5 +990,9 @@ the gate bias's:
 7 um then put the gate bars over the strips and short every port, which the LVS in `signoff extract`
 reported. Widths of 6 and 8 um draw correctly, and the drawn quad uses 6 um. That script is unchanged.
 
-**Processor time.** The offset_top bench adds 90 runs of 80 ns, about 6 s of one core each, so about
-540 s to the sign-off.
+**Processor time.** The offset_top bench adds 90 runs of 80 ns. Each takes about 6 s of one core when
+run alone, and the 90 took 714 s in the clean-clone run of revision 2a0d875 with every core busy. That
+whole run took 1,767 s of wall time on 8 cores and 11,685 s of processor time (11,490 s in the mixer's
+sign-off). The model and offset benches took 4,507 s and 2,659 s there, against 4,187 s and 2,328 s in
+the run of revision 091b4f9 with the same decks, so that machine ran about a tenth slower. The aim stays
+in signoff/pending.
