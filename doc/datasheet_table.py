@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas.post import stimulus, two_tone  # noqa: E402
 from meas.waves import MeasureError  # noqa: E402
+from model import runs  # noqa: E402
 from model import tables as generator  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "wanvgm.toml"
@@ -172,27 +173,18 @@ def limit_text(row):
     return "none"
 
 
-def deck_parameter(name, *paths):
-    """A .param value in hertz from the last of the files that sets it, read as ngspice reads g and meg."""
-    found = None
-    for path in paths:
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise TableError(f"{path}: {error}") from None
-        for match in re.finditer(rf"(?im)^\.param\b.*?\b{name}=([0-9.]+)(g|meg)?\b", text):
-            found = float(match[1]) * {"g": 1e9, "meg": 1e6, None: 1.0}[match[2] and match[2].lower()]
-    if found is None:
-        raise TableError(f"no file of {', '.join(map(str, paths))} sets {name}")
-    return found
-
-
 def lo_text(bench):
-    """The LO frequency of a bench's deck: its RF frequency, or the stimulus file's, plus the IF."""
-    stimulus_file, deck = ROOT / "benches" / "stimulus.spice", ROOT / "benches" / f"{bench}.sp"
-    f_rf = deck_parameter("f_rf", stimulus_file, deck)
-    f_if = deck_parameter("f_if", stimulus_file, deck)
-    return f"LO {number((f_rf + f_if) / 1e9)} GHz"
+    """The LO frequency of a bench's deck: its RF and IF frequencies where the deck sets them, else the
+    stimulus file's."""
+    deck = ROOT / "benches" / f"{bench}.sp"
+    frequencies = []
+    for name in ("f_rf", "f_if"):
+        try:
+            value = runs.param_value(name, deck)
+            frequencies.append(runs.stimulus_value(name) if value is None else value)
+        except (OSError, runs.RunError) as error:
+            raise TableError(f"the LO of bench {bench}: {error}") from None
+    return f"LO {number(sum(frequencies) / 1e9)} GHz"
 
 
 def about_text(row):

@@ -226,6 +226,13 @@ OFFSET_READINGS = ("max", "min", "back", "low")
 OFFSET_PERIODS = 8
 
 
+def last_window(time, value, stop, f_lo):
+    """Mean of value over the OFFSET_PERIODS LO periods ending at stop, and its change from the window
+    before."""
+    reading = average(time, value, stop, OFFSET_PERIODS, f_lo)
+    return reading, reading - average(time, value, stop - OFFSET_PERIODS / f_lo, OFFSET_PERIODS, f_lo)
+
+
 def offset(run):
     wave, stim = read_table(run / "offset.txt"), stimulus(run / "offset.stim")
     time, f_lo = wave["time"], stim["f_lo"]
@@ -246,8 +253,7 @@ def offset(run):
     # read each segment's last window and its change from the window before
     readings, drifts = {}, {}
     for name, stop in ends.items():
-        readings[name] = average(time, difference, stop, OFFSET_PERIODS, f_lo)
-        drifts[name] = readings[name] - average(time, difference, stop - span, OFFSET_PERIODS, f_lo)
+        readings[name], drifts[name] = last_window(time, difference, stop, f_lo)
     cm_max, cm_min = (average(time, common, ends[name], OFFSET_PERIODS, f_lo) for name in ("max", "min"))
     largest = worst({name: abs(value) for name, value in drifts.items()}, key=max)[0]
 
@@ -269,9 +275,8 @@ def offset_top(run):
     span = OFFSET_PERIODS / f_lo
     if stop - time[0] < 2 * span - 1e-15:
         raise MeasureError(f"the hold from {time[0]:.6g} to {stop:.6g} s holds fewer than two windows")
-    reading = average(time, difference, stop, OFFSET_PERIODS, f_lo)
-    return {"vos_mv": reading, "drift_mv": reading - average(time, difference, stop - span, OFFSET_PERIODS, f_lo),
-            "f_lo_ghz": f_lo / 1e9}
+    reading, drift = last_window(time, difference, stop, f_lo)
+    return {"vos_mv": reading, "drift_mv": drift}
 
 
 def power(run):

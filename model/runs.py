@@ -26,18 +26,28 @@ class RunError(RuntimeError):
 SUFFIXES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def stimulus_value(name):
-    """A plain number set by a .param line of the stimulus file, with SPICE's scale suffixes."""
-    for line in STIMULUS.read_text().splitlines():
+def param_value(name, path):
+    """The plain number that the last .param line of a deck setting name gives it, with SPICE's scale
+    suffixes, or None where no .param line sets it."""
+    path, found = Path(path), None
+    for line in path.read_text().splitlines():
         for word in line.split()[1:] if line.startswith(".param") else []:
             key, _, value = word.partition("=")
             if key != name:
                 continue
             match = re.fullmatch(r"([-+0-9.e]+)(meg|[gkmunpf])?", value.lower())
             if not match:
-                raise RunError(f"stimulus.spice: {name} = {value} is not a plain number")
-            return float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
-    raise RunError(f"stimulus.spice sets no {name}")
+                raise RunError(f"{path.name}: {name} = {value} is not a plain number")
+            found = float(match.group(1)) * SUFFIXES.get(match.group(2), 1)
+    return found
+
+
+def stimulus_value(name):
+    """A plain number set by a .param line of the stimulus file, with SPICE's scale suffixes."""
+    value = param_value(name, STIMULUS)
+    if value is None:
+        raise RunError(f"stimulus.spice sets no {name}")
+    return value
 
 
 def strip_includes(path):

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import datasheet_table as table  # noqa: E402
+from model import runs  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "datasheet_values.csv"
 F_RF, F_LO = 1.00e9, 1.11e9
@@ -97,17 +98,20 @@ def test_lo_of_the_offset_benches():
 
 
 def test_deck_parameter_takes_the_last_setting(tmp_path):
-    print("reading a deck parameter where a later file sets it again, with ngspice's suffixes")
-    first, second = tmp_path / "first.spice", tmp_path / "second.sp"
-    first.write_text(".param f_rf=1.0g f_if=110meg f_lo={f_rf+f_if}\n.param tone2=0 f_rf2=1.01g\n")
-    second.write_text("* a deck\n.param f_rf=2.0g\n")
-    assert table.deck_parameter("f_rf", first) == pytest.approx(1.0e9)
-    assert table.deck_parameter("f_rf", first, second) == pytest.approx(2.0e9)
-    assert table.deck_parameter("f_if", first, second) == pytest.approx(110e6)
+    print("reading deck parameters with ngspice's suffixes, the last setting of a name winning")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param f_rf=1.0g f_if=110meg f_lo={f_rf+f_if}\n.param tone2=0 f_rf2=1.01g\n.param f_rf=2e9\n")
+    assert runs.param_value("f_rf", deck) == pytest.approx(2.0e9)
+    assert runs.param_value("f_if", deck) == pytest.approx(110e6)
+    assert runs.param_value("f_lo_max", deck) is None
+    with pytest.raises(runs.RunError):
+        runs.param_value("f_lo", deck)
+
+
+def test_lo_of_a_bench_without_a_deck():
+    print("asking for the LO of a bench that has no deck")
     with pytest.raises(table.TableError):
-        table.deck_parameter("f_lo_max", first, second)
-    with pytest.raises(table.TableError):
-        table.deck_parameter("f_rf", tmp_path / "missing.spice")
+        table.lo_text("nobench")
 
 
 def test_missed_missing_and_views(tmp_path):

@@ -111,7 +111,6 @@ def test_top_of_band_reading(tmp_path):
     figures = offset_top(tmp_path)
     assert figures["vos_mv"] == pytest.approx(-12.0, abs=1e-3)
     assert abs(figures["drift_mv"]) < 1e-3
-    assert figures["f_lo_ghz"] == pytest.approx(2.11)
 
 
 def test_top_of_band_drift(tmp_path):
